@@ -1,0 +1,39 @@
+# Blume build and verification
+
+PYTHON ?= python3
+CONFIG := signoff/blume.toml
+STEP_RUN := build/signoff/blume.sim.step/spec/step/tt
+
+.PHONY: all rtl step test signoff gmid comparator clean
+
+all: step
+
+# Compile the logic for the transistor benches
+rtl: build/rtl/blume_cosim.vvp
+
+build/rtl/blume_cosim.vvp: rtl/blume_logic.sv benches/blume_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Run the whole-circuit step response at the typical corner and plot it
+step: rtl
+	signoff sim $(CONFIG) step --corner tt
+	$(PYTHON) tools/plot_step.py $(STEP_RUN)/step_samples.csv build/step_tt.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# Sweep the kit's gm/ID tables for sizing
+gmid:
+	$(PYTHON) tools/gmid_sweep.py tt
+	$(PYTHON) tools/gmid_sweep.py ss
+	$(PYTHON) tools/gmid_sweep.py ff
+
+comparator:
+	signoff sim $(CONFIG) comparator --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+// Blume logic in the transistor benches
+`timescale 1ns/1ps
+
+module blume_cosim (
+    input  logic        cmp,
+    output logic        cal_done,
+    output logic        cal,
+    output logic        reset_ci,
+    output logic        clamp1,
+    output logic        clamp2,
+    output logic [3:0]  p1,
+    output logic [3:0]  p2,
+    output logic [3:0]  slot,
+    output logic [3:0]  rd,
+    output logic        prst,
+    output logic        latch,
+    output logic [19:0] dac
+);
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        cal_skip = 1'b0;
+    logic        trim_load = 1'b0;
+    logic [23:0] trim_in = '0;
+    logic [23:0] trim;
+    real         release_ns = 1000.0;
+
+    // Take the bench settings from the simulator's arguments
+    initial begin
+        if ($value$plusargs("cal_skip=%d", cal_skip)) ;
+        if ($value$plusargs("trim_load=%d", trim_load)) ;
+        if ($value$plusargs("trim=%h", trim_in)) ;
+        if ($value$plusargs("release_ns=%f", release_ns)) ;
+        #(release_ns) rst_n = 1'b1;
+    end
+
+    // 16 MHz bench clock
+    always #31.25 clk = ~clk;
+
+    blume_logic logic_core (
+        .clk(clk), .rst_n(rst_n), .cmp(cmp), .cal_skip(cal_skip),
+        .trim_load(trim_load), .trim_in(trim_in),
+        .cal_done(cal_done), .cal(cal), .reset_ci(reset_ci),
+        .clamp1(clamp1), .clamp2(clamp2), .p1(p1), .p2(p2), .slot(slot),
+        .rd(rd), .prst(prst), .latch(latch), .dac(dac), .trim(trim)
+    );
+
+endmodule

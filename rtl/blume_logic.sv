@@ -1,0 +1,158 @@
+// Blume timing and calibration logic
+
+module blume_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cmp,
+    input  logic        cal_skip,
+    input  logic        trim_load,
+    input  logic [23:0] trim_in,
+    output logic        cal_done,
+    output logic        cal,
+    output logic        reset_ci,
+    output logic        clamp1,
+    output logic        clamp2,
+    output logic [3:0]  p1,
+    output logic [3:0]  p2,
+    output logic [3:0]  slot,
+    output logic [3:0]  rd,
+    output logic        prst,
+    output logic        latch,
+    output logic [19:0] dac,
+    output logic [23:0] trim
+);
+
+    // Frame counter: 128 clocks, four slots of 32
+    logic [6:0] tick;
+    logic [1:0] slot_index;
+    logic [4:0] cycle;
+
+    assign slot_index = tick[6:5];
+    assign cycle      = tick[4:0];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) tick <= '0;
+        else        tick <= tick + 7'd1;
+
+    wire frame_end = (tick == 7'd127);
+
+    // Sequencer states
+    typedef enum logic [1:0] {SYNC, SEARCH, CLEAR, RUN} state_t;
+    state_t      state;
+    logic [1:0]  sync_frames;
+    logic [2:0]  pass_index;     // 0 reads the sign, 1 to 4 try bits 8, 4, 2, 1
+    logic [3:0]  pass_frame;     // 0 auto-zero, 1 to 8 ramp, decision at the end of P1 in frame 8
+
+    // Trim registers: per channel {sign, half, b8, b4, b2, b1}
+    logic [5:0] code [4];
+    logic [3:0] first_sign;      // comparator answer of pass 0, 1 when V1 rose
+
+    wire decision_frame = (state == SEARCH) && (pass_frame == 4'd8);
+    wire last_pass      = (pass_index == 3'd4);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= SYNC;
+            sync_frames <= '0;
+            pass_index  <= '0;
+            pass_frame  <= '0;
+        end else if (frame_end) begin
+            case (state)
+                SYNC: begin
+                    sync_frames <= sync_frames + 2'd1;
+                    // Codes kept by the host need no search and no second frame
+                    if (cal_skip)                 state <= CLEAR;
+                    else if (sync_frames == 2'd1) state <= SEARCH;
+                end
+                SEARCH: begin
+                    if (pass_frame == 4'd8) begin
+                        pass_frame <= '0;
+                        if (last_pass) state <= CLEAR;
+                        else           pass_index <= pass_index + 3'd1;
+                    end else begin
+                        pass_frame <= pass_frame + 4'd1;
+                    end
+                end
+                CLEAR:   state <= RUN;
+                default: state <= RUN;
+            endcase
+        end
+    end
+
+    // Decision instant: the last cycle of P1 in the channel's own slot
+    wire decide = decision_frame && (cycle == 5'd14);
+
+    // Search: sign first, then magnitude bits from the MSB down
+    integer ch;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (ch = 0; ch < 4; ch = ch + 1) code[ch] <= '0;
+            first_sign <= '0;
+        end else if (trim_load) begin
+            for (ch = 0; ch < 4; ch = ch + 1) code[ch] <= trim_in[6*ch +: 6];
+        end else if (state == SEARCH && pass_frame == 4'd0 && cycle == 5'd0 && pass_index != 3'd0) begin
+            // Try the next magnitude bit from the start of the auto-zero frame
+            for (ch = 0; ch < 4; ch = ch + 1)
+                code[ch][4 - pass_index] <= 1'b1;
+        end else if (decide) begin
+            if (pass_index == 3'd0) begin
+                // A rising ramp needs a negative trim
+                first_sign[slot_index] <= cmp;
+                code[slot_index][5]    <= cmp;
+            end else if (cmp != first_sign[slot_index]) begin
+                // Drop a bit that flipped the residual's sign
+                code[slot_index][4 - pass_index] <= 1'b0;
+            end
+            // Add the half unit after the last magnitude decision, so that the search rounds
+            if (last_pass) code[slot_index][4] <= 1'b1;
+        end
+    end
+
+    // Phases of the current slot
+    wire in_p1    = (cycle <= 5'd14);
+    wire in_p2    = (cycle >= 5'd16) && (cycle <= 5'd30);
+    wire in_slot  = (cycle != 5'd31);
+    wire dac_step = (cycle <= 5'd15);
+
+    // Register every output so that no glitch reaches a level shifter
+    integer i, k;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal      <= 1'b0;
+            cal_done <= 1'b0;
+            reset_ci <= 1'b1;
+            clamp1   <= 1'b0;
+            clamp2   <= 1'b0;
+            p1       <= '0;
+            p2       <= '0;
+            slot     <= '0;
+            rd       <= '0;
+            prst     <= 1'b0;
+            latch    <= 1'b0;
+            dac      <= '0;
+        end else begin
+            cal      <= (state == SEARCH);
+            cal_done <= (state == RUN);
+            reset_ci <= (state == SYNC) || (state == CLEAR);
+            clamp1   <= in_p2;
+            clamp2   <= in_p1;
+            for (i = 0; i < 4; i = i + 1) begin
+                p1[i]   <= in_p1   && (slot_index == i);
+                p2[i]   <= in_p2   && (slot_index == i);
+                slot[i] <= in_slot && (slot_index == i);
+                rd[i]   <= (state == SEARCH) && (pass_frame == 4'd0 || pass_frame == 4'd8)
+                           && in_p1 && (slot_index == i);
+            end
+            prst  <= (state == SEARCH) && !in_p1;
+            latch <= decision_frame && (cycle == 5'd14);
+            // DAC bottom plates: a selected cap steps away from its rest level during P1
+            for (i = 0; i < 4; i = i + 1)
+                for (k = 0; k < 5; k = k + 1)
+                    dac[5*i + k] <= code[i][k] && ((dac_step && (slot_index == i)) ^ code[i][5]);
+        end
+    end
+
+    always_comb
+        for (int c = 0; c < 4; c = c + 1) trim[6*c +: 6] = code[c];
+
+endmodule

@@ -1,0 +1,181 @@
+"""Whole-circuit bench decks for Blume"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNELS = "abcd"
+VAG = 1.5
+VTRP = 1.5125
+VTRN = 1.4875
+
+# Gear and KLU for speed. At reltol=1e-4 with 50 ns steps the level shifters stop the run with
+# "timestep too small" at their edges. The shunt gives floating hold nodes a DC path.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 klu"
+
+# Levels above the leaf cells, included by path
+HIERARCHY = ["integrator", "branches", "trim_dac", "blume"]
+
+# Logic outputs in the order of blume_cosim's ports
+LOGIC_OUTPUTS = (["cal_done", "cal", "reset_ci", "clamp1", "clamp2"]
+                 + [f"p1_{c}" for c in reversed(CHANNELS)]
+                 + [f"p2_{c}" for c in reversed(CHANNELS)]
+                 + [f"slot_{c}" for c in reversed(CHANNELS)]
+                 + [f"rd_{c}" for c in reversed(CHANNELS)]
+                 + ["prst", "latch"]
+                 + [f"dac_{c}{k}" for c in reversed(CHANNELS) for k in reversed(range(5))])
+
+BUS = (["cal", "reset_ci", "clamp1", "clamp2"]
+       + [f"p1_{c}" for c in CHANNELS] + [f"p2_{c}" for c in CHANNELS]
+       + [f"slot_{c}" for c in CHANNELS] + [f"rd_{c}" for c in CHANNELS]
+       + ["prst", "latch"] + [f"dac_{c}{k}" for c in CHANNELS for k in range(5)])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Read the corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_CORNER"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    env = {n: os.environ[n] for n in names}
+    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[n]).is_file():
+            raise BenchError(f"{n} names no file: {env[n]}")
+    return env
+
+
+def vvp_path():
+    path = ROOT / "build" / "rtl" / "blume_cosim.vvp"
+    if not path.is_file():
+        raise BenchError(f"logic not built: {path} is missing (run make rtl)")
+    return path
+
+
+def hierarchy_includes():
+    lines = []
+    for name in HIERARCHY:
+        path = ROOT / "cells" / f"{name}.sp"
+        if not path.is_file():
+            raise BenchError(f"missing cell file {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def trim_word(codes):
+    """Pack four {sign, half, b8, b4, b2, b1} codes into the logic's 24-bit trim word."""
+    word = 0
+    for index, code in enumerate(codes):
+        if not 0 <= code < 64:
+            raise BenchError(f"trim code out of range: {code}")
+        word |= code << (6 * index)
+    return f"{word:06x}"
+
+
+def signed_code(steps, half=False):
+    """Sign-magnitude code for a trim of the given whole steps."""
+    magnitude = abs(int(steps))
+    if magnitude > 15:
+        raise BenchError(f"trim of {steps} steps is outside +/-15")
+    sign = 1 if steps < 0 else 0
+    return (sign << 5) | (int(half) << 4) | magnitude
+
+
+def logic_lines(plusargs):
+    args = " ".join(f'"{a}"' for a in [str(vvp_path())] + plusargs)
+    outputs = " ".join(f"d_{n}" for n in LOGIC_OUTPUTS)
+    bridged = [n for n in LOGIC_OUTPUTS if n != "cal_done"]
+    return "\n".join([
+        "* Logic in Icarus through d_cosim",
+        f".model logic_core d_cosim simulation=\"ivlng\" sim_args=[{args}]",
+        ".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n",
+        ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}",
+        "acmp [cmp] [d_cmp] to_logic",
+        f"alogic [d_cmp] [{outputs}] logic_core",
+        "abridge [" + " ".join(f"d_{n}" for n in bridged) + "] [" + " ".join(bridged) + "] to_analog",
+        "adone [d_cal_done] [cal_done] to_analog",
+    ])
+
+
+def supplies():
+    return "\n".join([
+        "* Supplies and board references through 50 ohm with 100 nF",
+        "vdd vdd 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        f"vag_src vag_s 0 {VAG}",
+        "rag vag_s vag 50",
+        "cag vag 0 100n",
+        f"vtrp_src vtrp_s 0 {VTRP}",
+        "rtrp vtrp_s vtrp 50",
+        "ctrp vtrp 0 100n",
+        f"vtrn_src vtrn_s 0 {VTRN}",
+        "rtrn vtrn_s vtrn 50",
+        "ctrn vtrn 0 100n",
+    ])
+
+
+def dut_line():
+    bus = " ".join(BUS)
+    return "\n".join([
+        "* Device under test, output pin behind 500 ohm into 4 pF",
+        f"xdut in_a in_b in_c in_d vag vtrp vtrn out cmp {bus} vdd vddd 0 blume",
+        "rpin out pin 500",
+        "cpin pin 0 4p",
+    ])
+
+
+def inputs(levels):
+    """Drive each input through 1 kohm; levels maps a channel to a PWL or DC text."""
+    lines = ["* Inputs through 1 kohm"]
+    for c in CHANNELS:
+        lines.append(f"vin_{c} src_{c} 0 {levels.get(c, VAG)}")
+        lines.append(f"rin_{c} src_{c} in_{c} 1k")
+    return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    text = "set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run_ngspice(deck_path, log_path):
+    folder = Path(deck_path).parent
+    write_spiceinit(folder)
+    print(f"running ngspice on {deck_path.name}", flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
+        raise BenchError(f"ngspice failed (exit {result.returncode}); see {log_path}")
+    for marker in ("timestep too small", "simulation(s) aborted", "doAnalyses: TRAN"):
+        if marker in text:
+            raise BenchError(f"ngspice: '{marker}'; see {log_path}")
+    return text
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file: a time and a value column for each vector."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise BenchError(f"garbled waveform file {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise BenchError(f"waveform file {path} has shape {data.shape}, expected {2 * len(names)} columns")
+    time = data[:, 0]
+    return time, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def fail(error):
+    print(f"error: {error}", file=sys.stderr)
+    sys.exit(1)
