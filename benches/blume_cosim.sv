@@ -2,6 +2,7 @@
 `timescale 1ns/1ps
 
 module blume_cosim (
+    input  logic        clk,
     input  logic        cmp,
     output logic        cal_done,
     output logic        cal,
@@ -17,25 +18,22 @@ module blume_cosim (
     output logic [19:0] dac
 );
 
-    logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        cal_skip = 1'b0;
     logic        trim_load = 1'b0;
     logic [23:0] trim_in = '0;
     logic [23:0] trim;
-    real         release_ns = 1000.0;
+    integer      release_cycles = 3;
 
     // Take the bench settings from the simulator's arguments
     initial begin
         if ($value$plusargs("cal_skip=%d", cal_skip)) ;
         if ($value$plusargs("trim_load=%d", trim_load)) ;
-        if ($value$plusargs("trim=%h", trim_in)) ;
-        if ($value$plusargs("release_ns=%f", release_ns)) ;
-        #(release_ns) rst_n = 1'b1;
+        if ($value$plusargs("trim=%d", trim_in)) ;
+        if ($value$plusargs("release_cycles=%d", release_cycles)) ;
+        repeat (release_cycles) @(negedge clk);
+        rst_n = 1'b1;
     end
-
-    // 16 MHz bench clock
-    always #31.25 clk = ~clk;
 
     blume_logic logic_core (
         .clk(clk), .rst_n(rst_n), .cmp(cmp), .cal_skip(cal_skip),

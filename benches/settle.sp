@@ -21,22 +21,22 @@ rin_b vag in_b 1k
 rin_c vag in_c 1k
 rin_d vag in_d 1k
 
-* Control bus at logic levels, slot A from 0.1 us
+* Control bus at logic levels: a clamp phase of INT1 first, then slot A from 1.1 us
 * The real level shifters and drivers inside the chip make the switch edges
-v_p1_a p1_a 0 pulse(0 {vddd} 100.0n 0.3n 0.3n 937.5n 8000n)
-v_p2_a p2_a 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 937.5n 8000n)
-v_slot_a slot_a 0 pulse(0 {vddd} 100.0n 0.3n 0.3n 1937.5n 8000n)
-v_p1_b p1_b 0 pulse(0 {vddd} 2100.0n 0.3n 0.3n 937.5n 8000n)
-v_p2_b p2_b 0 pulse(0 {vddd} 3100.0n 0.3n 0.3n 937.5n 8000n)
-v_slot_b slot_b 0 pulse(0 {vddd} 2100.0n 0.3n 0.3n 1937.5n 8000n)
-v_p1_c p1_c 0 pulse(0 {vddd} 4100.0n 0.3n 0.3n 937.5n 8000n)
-v_p2_c p2_c 0 pulse(0 {vddd} 5100.0n 0.3n 0.3n 937.5n 8000n)
-v_slot_c slot_c 0 pulse(0 {vddd} 4100.0n 0.3n 0.3n 1937.5n 8000n)
-v_p1_d p1_d 0 pulse(0 {vddd} 6100.0n 0.3n 0.3n 937.5n 8000n)
-v_p2_d p2_d 0 pulse(0 {vddd} 7100.0n 0.3n 0.3n 937.5n 8000n)
-v_slot_d slot_d 0 pulse(0 {vddd} 6100.0n 0.3n 0.3n 1937.5n 8000n)
-v_clamp1 clamp1 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 937.5n 2000n)
-v_clamp2 clamp2 0 pulse(0 {vddd} 100.0n 0.3n 0.3n 937.5n 2000n)
+v_p1_a p1_a 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 937.5n 8000n)
+v_p2_a p2_a 0 pulse(0 {vddd} 2100.0n 0.3n 0.3n 937.5n 8000n)
+v_slot_a slot_a 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 1875.0n 8000n)
+v_p1_b p1_b 0 pulse(0 {vddd} 3100.0n 0.3n 0.3n 937.5n 8000n)
+v_p2_b p2_b 0 pulse(0 {vddd} 4100.0n 0.3n 0.3n 937.5n 8000n)
+v_slot_b slot_b 0 pulse(0 {vddd} 3100.0n 0.3n 0.3n 1875.0n 8000n)
+v_p1_c p1_c 0 pulse(0 {vddd} 5100.0n 0.3n 0.3n 937.5n 8000n)
+v_p2_c p2_c 0 pulse(0 {vddd} 6100.0n 0.3n 0.3n 937.5n 8000n)
+v_slot_c slot_c 0 pulse(0 {vddd} 5100.0n 0.3n 0.3n 1875.0n 8000n)
+v_p1_d p1_d 0 pulse(0 {vddd} 7100.0n 0.3n 0.3n 937.5n 8000n)
+v_p2_d p2_d 0 pulse(0 {vddd} 8100.0n 0.3n 0.3n 937.5n 8000n)
+v_slot_d slot_d 0 pulse(0 {vddd} 7100.0n 0.3n 0.3n 1875.0n 8000n)
+v_clamp1 clamp1 0 pulse(0 {vddd} 100.0n 0.3n 0.3n 937.5n 2000n)
+v_clamp2 clamp2 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 875.0n 2000n)
 v_cal cal 0 0
 v_reset_ci reset_ci 0 0
 v_rd_a rd_a 0 0
@@ -78,26 +78,37 @@ cpin_dn pin_dn 0 4p
 .ic v(xup.xint1.xb)=1.5 v(xup.xint1.yb)=1.5 v(xdn.xint1.xb)=1.5 v(xdn.xint1.yb)=1.5
 .ic v(xup.xint2.xb)=1.5 v(xup.xint2.yb)=1.5 v(xdn.xint2.xb)=1.5 v(xdn.xint2.yb)=1.5
 
-.tran 2n 4.1u 0 5n
+* Start every hold node at analog ground, as after a reset
+.ic v(xup.v1)=1.5 v(xup.x1)=1.5 v(out_up)=1.5 v(xup.x2)=1.5 v(xup.xbr.c1a)=1.5 v(xup.xbr.c4a)=1.5 v(xup.xbr.vos)=1.5 v(xup.xbr.v1s)=1.5 v(xup.xbr.vsel)=1.5 v(xup.xbr.c2ta)=1.5 v(xup.xbr.c2ba)=1.5 v(xup.xbr.c3ta)=1.5 v(xup.xbr.c3ba)=1.5 v(xup.xbr.c3ma)=1.5 v(xup.xdac_a.top)=1.5 v(xup.xbr.c2tb)=1.5 v(xup.xbr.c2bb)=1.5 v(xup.xbr.c3tb)=1.5 v(xup.xbr.c3bb)=1.5 v(xup.xbr.c3mb)=1.5 v(xup.xdac_b.top)=1.5 v(xup.xbr.c2tc)=1.5 v(xup.xbr.c2bc)=1.5 v(xup.xbr.c3tc)=1.5 v(xup.xbr.c3bc)=1.5 v(xup.xbr.c3mc)=1.5 v(xup.xdac_c.top)=1.5 v(xup.xbr.c2td)=1.5 v(xup.xbr.c2bd)=1.5 v(xup.xbr.c3td)=1.5 v(xup.xbr.c3bd)=1.5 v(xup.xbr.c3md)=1.5 v(xup.xdac_d.top)=1.5
+.ic v(xdn.v1)=1.5 v(xdn.x1)=1.5 v(out_dn)=1.5 v(xdn.x2)=1.5 v(xdn.xbr.c1a)=1.5 v(xdn.xbr.c4a)=1.5 v(xdn.xbr.vos)=1.5 v(xdn.xbr.v1s)=1.5 v(xdn.xbr.vsel)=1.5 v(xdn.xbr.c2ta)=1.5 v(xdn.xbr.c2ba)=1.5 v(xdn.xbr.c3ta)=1.5 v(xdn.xbr.c3ba)=1.5 v(xdn.xbr.c3ma)=1.5 v(xdn.xdac_a.top)=1.5 v(xdn.xbr.c2tb)=1.5 v(xdn.xbr.c2bb)=1.5 v(xdn.xbr.c3tb)=1.5 v(xdn.xbr.c3bb)=1.5 v(xdn.xbr.c3mb)=1.5 v(xdn.xdac_b.top)=1.5 v(xdn.xbr.c2tc)=1.5 v(xdn.xbr.c2bc)=1.5 v(xdn.xbr.c3tc)=1.5 v(xdn.xbr.c3bc)=1.5 v(xdn.xbr.c3mc)=1.5 v(xdn.xdac_c.top)=1.5 v(xdn.xbr.c2td)=1.5 v(xdn.xbr.c2bd)=1.5 v(xdn.xbr.c3td)=1.5 v(xdn.xbr.c3bd)=1.5 v(xdn.xbr.c3md)=1.5 v(xdn.xdac_d.top)=1.5
+
+.tran 2n 5.1u 0 5n
 .save v(xup.v1) v(out_up) v(xdn.v1) v(out_dn)
 
-* Settling of a 1 V step: P1 of A for INT1, P2 of A for INT2
-.meas tran v1_final find v(xup.v1) at=1.035u
-.meas tran vo_final find v(out_up) at=2.035u
-.meas tran v1_last when v(xup.v1)={v1_final-1m} cross=last from=0.1u to=1.035u
-.meas tran v1_last_hi when v(xup.v1)={v1_final+1m} cross=last from=0.1u to=1.035u
-.meas tran vo_last when v(out_up)={vo_final-1m} cross=last from=1.1u to=2.035u
-.meas tran vo_last_hi when v(out_up)={vo_final+1m} cross=last from=1.1u to=2.035u
-
-* Memory of A in B across the clamp
-.meas tran v1b_up find v(xup.v1) at=3.035u
-.meas tran v1b_dn find v(xdn.v1) at=3.035u
-.meas tran vob_up find v(out_up) at=4.035u
-.meas tran vob_dn find v(out_dn) at=4.035u
 .control
 run
-let int1_us = (max(v1_last, v1_last_hi) - 0.1u) * 1e6
-let int2_us = (max(vo_last, vo_last_hi) - 1.1u) * 1e6
+
+* Settling of a 1 V step: P1 of A for INT1, P2 of A for INT2
+meas tran v1_final find v(xup.v1) at=2.035u
+meas tran vo_final find v(out_up) at=3.035u
+let v1_low = v1_final - 1m
+let v1_high = v1_final + 1m
+let vo_low = vo_final - 1m
+let vo_high = vo_final + 1m
+meas tran v1_last_lo when v(xup.v1)=$&v1_low cross=last from=1.1u to=2.035u
+meas tran v1_last_hi when v(xup.v1)=$&v1_high cross=last from=1.1u to=2.035u
+meas tran vo_last_lo when v(out_up)=$&vo_low cross=last from=2.1u to=3.035u
+meas tran vo_last_hi when v(out_up)=$&vo_high cross=last from=2.1u to=3.035u
+
+* Memory of A in B across the clamp
+meas tran v1a_dn find v(xdn.v1) at=2.035u
+meas tran v1b_up find v(xup.v1) at=4.035u
+meas tran v1b_dn find v(xdn.v1) at=4.035u
+meas tran vob_up find v(out_up) at=5.035u
+meas tran vob_dn find v(out_dn) at=5.035u
+
+let int1_us = (max(v1_last_lo, v1_last_hi) - 1.1u) * 1e6
+let int2_us = (max(vo_last_lo, vo_last_hi) - 2.1u) * 1e6
 let mem_int1_db = 20 * log10(abs(v1b_up - v1b_dn) / 2 + 1e-9)
 let mem_int2_db = 20 * log10(abs(vob_up - vob_dn) / 2 + 1e-9)
 print int1_us int2_us mem_int1_db mem_int2_db

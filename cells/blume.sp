@@ -63,10 +63,10 @@ xdr_p2_a h_p2_a p2e_a p2eb_a p2l_a p2lb_a vdd vss driver
 xdr_p2_b h_p2_b p2e_b p2eb_b p2l_b p2lb_b vdd vss driver
 xdr_p2_c h_p2_c p2e_c p2eb_c p2l_c p2lb_c vdd vss driver
 xdr_p2_d h_p2_d p2e_d p2eb_d p2l_d p2lb_d vdd vss driver
-xdr_slot_a h_slot_a se_a seb_a vdd vss driver_single
-xdr_slot_b h_slot_b se_b seb_b vdd vss driver_single
-xdr_slot_c h_slot_c se_c seb_c vdd vss driver_single
-xdr_slot_d h_slot_d se_d seb_d vdd vss driver_single
+xdr_slot_a h_slot_a se_a seb_a sl_a slb_a vdd vss driver
+xdr_slot_b h_slot_b se_b seb_b sl_b slb_b vdd vss driver
+xdr_slot_c h_slot_c se_c seb_c sl_c slb_c vdd vss driver
+xdr_slot_d h_slot_d se_d seb_d sl_d slb_d vdd vss driver
 xdr_clamp1 h_clamp1 k1e k1eb k1l k1lb vdd vss driver
 xdr_clamp2 h_clamp2 k2e k2eb k2l k2lb vdd vss driver
 xdr_reset h_reset_ci rse rseb vdd vss driver_single
@@ -85,6 +85,7 @@ xbr vin_a vin_b vin_c vin_d vag v1 out x1 x2
 + p1l_a p1lb_a p1l_b p1lb_b p1l_c p1lb_c p1l_d p1lb_d
 + p2l_a p2lb_a p2l_b p2lb_b p2l_c p2lb_c p2l_d p2lb_d
 + se_a seb_a se_b seb_b se_c seb_c se_d seb_d
++ sl_a slb_a sl_b slb_b sl_c slb_c sl_d slb_d
 + k1l k1lb k2l k2lb cale caleb vdd vss branches
 
 * Trim DACs, unit = C3 x 1 mV / 25 mV

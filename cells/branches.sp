@@ -3,6 +3,7 @@
 .subckt branches vin_a vin_b vin_c vin_d vag v1 vo x1 x2
 + p1a p1ab p1b p1bb p1c p1cb p1d p1db p2a p2ab p2b p2bb
 + p2c p2cb p2d p2db sa sab sb sbb sc scb sd sdb
++ sla slab slb slbb slc slcb sld sldb
 + any2 any2b any1 any1b cal calb
 + vdd vss
 
@@ -36,13 +37,18 @@ cwvos vos vss 2f
 xc2a c2ta c2ba cap_cmim w=14.78u l=14.78u
 xs2va c2ba v1s p1a p1ab vdd vss tgate wn=1u wp=2u
 xs2ga c2ba vag p2a p2ab vdd vss tgate wn=1u wp=2u
-xs2xa c2ta x2 sa sab vdd vss tgate wn=1u wp=2u
+* Top plate on X2 through P1 and P2 only, so that it never leaves X2 while INT2 integrates
+xs2xa c2ta x2 p1a p1ab vdd vss tgate wn=1u wp=2u
+xs2ya c2ta x2 p2a p2ab vdd vss tgate wn=1u wp=2u
 cb2a c2ba vss 3.3f
 cw2ta c2ta vss 2f
 cw2ba c2ba vss 2f
 * C3A holds VO for a frame, then its top plate flips onto X1: the inverting branch
 xc3a c3ta c3ba cap_cmim w=9.15u l=9.15u
-xs3oa c3ta vos p2a p2ab vdd vss tgate wn=1u wp=2u
+* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
+xs3oa c3ta c3ma p2a p2ab vdd vss tgate wn=1u wp=2u
+xs3sa c3ma vos sla slab vdd vss tgate wn=1u wp=2u
+cw3ma c3ma vss 2f
 xs3xa c3ta x1 p1a p1ab vdd vss tgate wn=1u wp=2u
 xs3ga c3ba vag sa sab vdd vss tgate wn=1u wp=2u
 cb3a c3ba vss 1.3f
@@ -54,13 +60,18 @@ cw3ba c3ba vss 2f
 xc2b c2tb c2bb cap_cmim w=16.26u l=16.26u
 xs2vb c2bb v1s p1b p1bb vdd vss tgate wn=1u wp=2u
 xs2gb c2bb vag p2b p2bb vdd vss tgate wn=1u wp=2u
-xs2xb c2tb x2 sb sbb vdd vss tgate wn=1u wp=2u
+* Top plate on X2 through P1 and P2 only, so that it never leaves X2 while INT2 integrates
+xs2xb c2tb x2 p1b p1bb vdd vss tgate wn=1u wp=2u
+xs2yb c2tb x2 p2b p2bb vdd vss tgate wn=1u wp=2u
 cb2b c2bb vss 4.0f
 cw2tb c2tb vss 2f
 cw2bb c2bb vss 2f
 * C3B holds VO for a frame, then its top plate flips onto X1: the inverting branch
 xc3b c3tb c3bb cap_cmim w=12.52u l=12.52u
-xs3ob c3tb vos p2b p2bb vdd vss tgate wn=1u wp=2u
+* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
+xs3ob c3tb c3mb p2b p2bb vdd vss tgate wn=1u wp=2u
+xs3sb c3mb vos slb slbb vdd vss tgate wn=1u wp=2u
+cw3mb c3mb vss 2f
 xs3xb c3tb x1 p1b p1bb vdd vss tgate wn=1u wp=2u
 xs3gb c3bb vag sb sbb vdd vss tgate wn=1u wp=2u
 cb3b c3bb vss 2.4f
@@ -72,13 +83,18 @@ cw3bb c3bb vss 2f
 xc2c c2tc c2bc cap_cmim w=23.51u l=23.51u
 xs2vc c2bc v1s p1c p1cb vdd vss tgate wn=1u wp=2u
 xs2gc c2bc vag p2c p2cb vdd vss tgate wn=1u wp=2u
-xs2xc c2tc x2 sc scb vdd vss tgate wn=1u wp=2u
+* Top plate on X2 through P1 and P2 only, so that it never leaves X2 while INT2 integrates
+xs2xc c2tc x2 p1c p1cb vdd vss tgate wn=1u wp=2u
+xs2yc c2tc x2 p2c p2cb vdd vss tgate wn=1u wp=2u
 cb2c c2bc vss 8.3f
 cw2tc c2tc vss 2f
 cw2bc c2bc vss 2f
 * C3C holds VO for a frame, then its top plate flips onto X1: the inverting branch
 xc3c c3tc c3bc cap_cmim w=20.21u l=20.21u
-xs3oc c3tc vos p2c p2cb vdd vss tgate wn=1u wp=2u
+* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
+xs3oc c3tc c3mc p2c p2cb vdd vss tgate wn=1u wp=2u
+xs3sc c3mc vos slc slcb vdd vss tgate wn=1u wp=2u
+cw3mc c3mc vss 2f
 xs3xc c3tc x1 p1c p1cb vdd vss tgate wn=1u wp=2u
 xs3gc c3bc vag sc scb vdd vss tgate wn=1u wp=2u
 cb3c c3bc vss 6.2f
@@ -90,13 +106,18 @@ cw3bc c3bc vss 2f
 xc2d c2td c2bd cap_cmim w=30.41u l=30.41u
 xs2vd c2bd v1s p1d p1db vdd vss tgate wn=1u wp=2u
 xs2gd c2bd vag p2d p2db vdd vss tgate wn=1u wp=2u
-xs2xd c2td x2 sd sdb vdd vss tgate wn=1u wp=2u
+* Top plate on X2 through P1 and P2 only, so that it never leaves X2 while INT2 integrates
+xs2xd c2td x2 p1d p1db vdd vss tgate wn=1u wp=2u
+xs2yd c2td x2 p2d p2db vdd vss tgate wn=1u wp=2u
 cb2d c2bd vss 13.9f
 cw2td c2td vss 2f
 cw2bd c2bd vss 2f
 * C3D holds VO for a frame, then its top plate flips onto X1: the inverting branch
 xc3d c3td c3bd cap_cmim w=26.75u l=26.75u
-xs3od c3td vos p2d p2db vdd vss tgate wn=1u wp=2u
+* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
+xs3od c3td c3md p2d p2db vdd vss tgate wn=1u wp=2u
+xs3sd c3md vos sld sldb vdd vss tgate wn=1u wp=2u
+cw3md c3md vss 2f
 xs3xd c3td x1 p1d p1db vdd vss tgate wn=1u wp=2u
 xs3gd c3bd vag sd sdb vdd vss tgate wn=1u wp=2u
 cb3d c3bd vss 10.8f

@@ -111,8 +111,12 @@ module blume_logic (
     // Phases of the current slot
     wire in_p1    = (cycle <= 5'd14);
     wire in_p2    = (cycle >= 5'd16) && (cycle <= 5'd30);
-    wire in_slot  = (cycle != 5'd31);
     wire dac_step = (cycle <= 5'd15);
+
+    // Sampling edges lead the integrators' own edges by one clock, so that each sample is
+    // taken while the amplifier that drives it is still in feedback
+    wire in_clamp2 = (cycle <= 5'd13);
+    wire in_slot   = (cycle <= 5'd29);
 
     // Register every output so that no glitch reaches a level shifter
     integer i, k;
@@ -135,7 +139,7 @@ module blume_logic (
             cal_done <= (state == RUN);
             reset_ci <= (state == SYNC) || (state == CLEAR);
             clamp1   <= in_p2;
-            clamp2   <= in_p1;
+            clamp2   <= in_clamp2;
             for (i = 0; i < 4; i = i + 1) begin
                 p1[i]   <= in_p1   && (slot_index == i);
                 p2[i]   <= in_p2   && (slot_index == i);

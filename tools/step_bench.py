@@ -11,14 +11,14 @@ import demux
 import hz_fit
 import wholechip as wc
 
-RELEASE_NS = 200
+RELEASE_CYCLES = 3
 SETTLE_FRAMES = 2
 RUN_FRAMES = 16
 STEP_V = 0.5
 
 
 def deck(env):
-    stop_us = RELEASE_NS / 1000 + (SETTLE_FRAMES + RUN_FRAMES) * 8 + 0.2
+    stop_us = RELEASE_CYCLES * 0.0625 + (SETTLE_FRAMES + RUN_FRAMES) * 8 + 0.2
     strobes = " ".join(f"v(xdut.p2e_{c})" for c in wc.CHANNELS)
     levels = {c: f"pwl(0 {wc.VAG} 10n {wc.VAG + STEP_V})" for c in wc.CHANNELS}
     return "\n".join([
@@ -31,7 +31,7 @@ def deck(env):
         wc.inputs(levels),
         wc.dut_line(),
         wc.logic_lines(["+cal_skip=1", "+trim_load=1", "+trim=" + wc.trim_word([0, 0, 0, 0]),
-                        f"+release_ns={RELEASE_NS}"]),
+                        f"+release_cycles={RELEASE_CYCLES}"]),
         f".save v(out) {strobes} v(xdut.v1)",
         ".control",
         f"tran 50n {stop_us:.3f}u",

@@ -74,7 +74,8 @@ def trim_word(codes):
         if not 0 <= code < 64:
             raise BenchError(f"trim code out of range: {code}")
         word |= code << (6 * index)
-    return f"{word:06x}"
+    # Decimal, because ngspice reads a hex word with letters in sim_args as a parameter name
+    return str(word)
 
 
 def signed_code(steps, half=False):
@@ -95,8 +96,13 @@ def logic_lines(plusargs):
         f".model logic_core d_cosim simulation=\"ivlng\" sim_args=[{args}]",
         ".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n",
         ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}",
+        "* The bench clock is an XSPICE digital oscillator. A clock made inside Icarus left the",
+        "* analog solver behind the logic's time and stopped the run with \"timestep too small\",",
+        "* and an analog pulse source doubled the run time with its breakpoints.",
+        "aclk 0 d_clk clock_16m",
+        ".model clock_16m d_osc cntl_array=[-1 1] freq_array=[16Meg 16Meg] duty_cycle=0.5 init_phase=180",
         "acmp [cmp] [d_cmp] to_logic",
-        f"alogic [d_cmp] [{outputs}] logic_core",
+        f"alogic [d_clk d_cmp] [{outputs}] logic_core",
         "abridge [" + " ".join(f"d_{n}" for n in bridged) + "] [" + " ".join(bridged) + "] to_analog",
         "adone [d_cal_done] [cal_done] to_analog",
     ])
