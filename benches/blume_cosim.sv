@@ -24,16 +24,28 @@ module blume_cosim (
     logic [23:0] trim_in = '0;
     logic [23:0] trim;
     integer      release_cycles = 3;
+    logic [23:0] trim_second = '0;
+    integer      second_after = 0;
+    integer      cycles = 0;
 
     // Take the bench settings from the simulator's arguments
     initial begin
         if ($value$plusargs("cal_skip=%d", cal_skip)) ;
         if ($value$plusargs("trim_load=%d", trim_load)) ;
         if ($value$plusargs("trim=%d", trim_in)) ;
+        if ($value$plusargs("trim2=%d", trim_second)) ;
+        if ($value$plusargs("second_after=%d", second_after)) ;
         if ($value$plusargs("release_cycles=%d", release_cycles)) ;
         repeat (release_cycles) @(negedge clk);
         rst_n = 1'b1;
     end
+
+    // Switch to a second trim word after a given number of clocks, for two passes in one run
+    always @(negedge clk)
+        if (rst_n) begin
+            cycles <= cycles + 1;
+            if (second_after > 0 && cycles == second_after) trim_in <= trim_second;
+        end
 
     blume_logic logic_core (
         .clk(clk), .rst_n(rst_n), .cmp(cmp), .cal_skip(cal_skip),

@@ -8,8 +8,8 @@ c_b  b vss 2f                                   $ wire load
 .ends comparator_tgate
 
 .subckt comparator_tgate_small a b on off vdd vss
-xn   a on  b vss sg13_hv_nmos w=0.6u l=0.5u     $ sets only the common mode, so little charge
-xp   a off b vdd sg13_hv_pmos w=1.2u l=0.5u     $ twice the NMOS
+xn   a on  b vss sg13_hv_nmos w=0.3u l=0.45u    $ least area, so least charge mismatch
+xp   a off b vdd sg13_hv_pmos w=0.6u l=0.45u    $ twice the NMOS
 c_a  a vss 2f                                   $ wire load
 c_b  b vss 2f                                   $ wire load
 .ends comparator_tgate_small
@@ -18,6 +18,12 @@ c_b  b vss 2f                                   $ wire load
 xn   out in vss vss sg13_hv_nmos w=1u l=0.5u    $ edges of about 1 ns into a few gates
 xp   out in vdd vdd sg13_hv_pmos w=2u l=0.5u    $ twice the NMOS for equal edges
 .ends comparator_inverter
+
+.subckt comparator_slow_inverter in out vdd vss
+xn   out in vss vss sg13_hv_nmos w=0.3u l=1u    $ weak, so the short opens about 2 ns after the legs
+xp   out in vdd vdd sg13_hv_pmos w=0.6u l=1u    $ weak like xn
+c_out out vss 20f                               $ wire load and delay
+.ends comparator_slow_inverter
 
 .subckt comparator_nand a b out vdd vss
 xna  out a mid vss sg13_hv_nmos w=2u l=0.5u     $ series pair, twice the inverter NMOS
@@ -99,8 +105,12 @@ xchannel_c v1 vag inp inn sel_c rd_c vdd vss comparator_channel
 xchannel_d v1 vag inp inn sel_d rd_d vdd vss comparator_channel
 
 * Short and reset the preamplifier inputs
-xprst_inv prst prstb vdd vss comparator_inverter
-xshort_1 inp inn prst prstb vdd vss comparator_tgate             $ a shorting switch splits its charge evenly
+* The common-mode legs open first while the short still joins both sides, so their
+* charge lands as common mode. The short then opens and splits its own charge evenly.
+xprst_inv  prst       prstb      vdd vss comparator_inverter
+xlate_inv  prst       prstb_late vdd vss comparator_slow_inverter
+xlate_buf  prstb_late prst_late  vdd vss comparator_inverter
+xshort_1 inp inn prst_late prstb_late vdd vss comparator_tgate
 xcm_1p   inp vag prst prstb vdd vss comparator_tgate_small
 xcm_1n   inn vag prst prstb vdd vss comparator_tgate_small
 c_inp inp vss 5f                                                 $ wire load
@@ -116,7 +126,7 @@ xstore_2p i2p o1p cap_cmim w=18u l=18u           $ 0.49 pF, its kT/C is divided 
 xstore_2n i2n o1n cap_cmim w=18u l=18u           $ matches xstore_2p
 c_store_2p o1p vss 5f                            $ 1% bottom plate
 c_store_2n o1n vss 5f                            $ 1% bottom plate
-xshort_2 i2p i2n prst prstb vdd vss comparator_tgate
+xshort_2 i2p i2n prst_late prstb_late vdd vss comparator_tgate
 xcm_2p   i2p vag prst prstb vdd vss comparator_tgate_small
 xcm_2n   i2n vag prst prstb vdd vss comparator_tgate_small
 
@@ -128,7 +138,7 @@ xstore_3p lp o2p cap_cmim w=12u l=12u            $ 0.22 pF against about 15 fF o
 xstore_3n ln o2n cap_cmim w=12u l=12u            $ matches xstore_3p
 c_store_3p o2p vss 2f                            $ 1% bottom plate
 c_store_3n o2n vss 2f                            $ 1% bottom plate
-xshort_3 lp ln prst prstb vdd vss comparator_tgate
+xshort_3 lp ln prst_late prstb_late vdd vss comparator_tgate
 xcm_3p   lp vag prst prstb vdd vss comparator_tgate_small
 xcm_3n   ln vag prst prstb vdd vss comparator_tgate_small
 

@@ -79,8 +79,8 @@ module blume_logic (
         end
     end
 
-    // Decision instant: the last cycle of P1 in the channel's own slot
-    wire decide = decision_frame && (cycle == 5'd14);
+    // Decision: the latch fires in the cycle after P1 and its answer is read two cycles later
+    wire decide = decision_frame && (cycle == 5'd17);
 
     // Search: sign first, then magnitude bits from the MSB down
     integer ch;
@@ -112,6 +112,7 @@ module blume_logic (
     wire in_p1    = (cycle <= 5'd14);
     wire in_p2    = (cycle >= 5'd16) && (cycle <= 5'd30);
     wire dac_step = (cycle <= 5'd15);
+    wire read_window = (cycle >= 5'd8) && (cycle <= 5'd14);
 
     // Sampling edges lead the integrators' own edges by one clock, so that each sample is
     // taken while the amplifier that drives it is still in feedback
@@ -131,7 +132,7 @@ module blume_logic (
             p2       <= '0;
             slot     <= '0;
             rd       <= '0;
-            prst     <= 1'b0;
+            prst     <= 1'b1;
             latch    <= 1'b0;
             dac      <= '0;
         end else begin
@@ -144,10 +145,15 @@ module blume_logic (
                 p1[i]   <= in_p1   && (slot_index == i);
                 p2[i]   <= in_p2   && (slot_index == i);
                 slot[i] <= in_slot && (slot_index == i);
-                rd[i]   <= (state == SEARCH) && (pass_frame == 4'd0 || pass_frame == 4'd8)
-                           && in_p1 && (slot_index == i);
+                rd[i]   <= (state == SEARCH) && (slot_index == i)
+                           && ((pass_frame == 4'd0 && in_p1) || (decision_frame && read_window));
             end
-            prst  <= (state == SEARCH) && !in_p1;
+            // Preamp inputs held in reset but for the read window and the cycle after each P1.
+            // In the auto-zero frame the reset opens one clock before rd and sel, which makes it
+            // the sampling instant.
+            prst  <= !((cycle == 5'd15)
+                       || (state == SEARCH && pass_frame == 4'd0 && cycle == 5'd14)
+                       || (decision_frame && cycle >= 5'd7 && cycle <= 5'd14));
             latch <= decision_frame && (cycle == 5'd14);
             // DAC bottom plates: a selected cap steps away from its rest level during P1
             for (i = 0; i < 4; i = i + 1)

@@ -36,7 +36,6 @@ def deck(env):
         ".control",
         f"tran 50n {stop_us:.3f}u",
         f"wrdata step_waves.txt v(out) {strobes}",
-        "meas tran idd_avg avg i(vdd)",
         ".endc",
         ".end",
     ]) + "\n"

@@ -12,8 +12,10 @@ VTRP = 1.5125
 VTRN = 1.4875
 
 # Gear and KLU for speed. At reltol=1e-4 with 50 ns steps the level shifters stop the run with
-# "timestep too small" at their edges. The shunt gives floating hold nodes a DC path.
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 klu"
+# "timestep too small" at their edges, and so did reltol=1e-3 alone at reset release; a gmin of
+# 1e-11 S and 100 iterations a time point carried every run through. The shunt gives floating
+# hold nodes a DC path (1e12 ohm against 4 pF is a 4 s time constant).
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100 klu"
 
 # Levels above the leaf cells, included by path
 HIERARCHY = ["integrator", "branches", "trim_dac", "blume"]
@@ -94,7 +96,9 @@ def logic_lines(plusargs):
     return "\n".join([
         "* Logic in Icarus through d_cosim",
         f".model logic_core d_cosim simulation=\"ivlng\" sim_args=[{args}]",
-        ".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n",
+        "* Logic output edges of 1 ns: with 0.3 ns edges into all level shifters at once the solver",
+        "* stopped with \"timestep too small\" at slot boundaries.",
+        ".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
         ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}",
         "* The bench clock is an XSPICE digital oscillator. A clock made inside Icarus left the",
         "* analog solver behind the logic's time and stopped the run with \"timestep too small\",",
@@ -158,12 +162,39 @@ def run_ngspice(deck_path, log_path):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
+    if result.returncode != 0:
         raise BenchError(f"ngspice failed (exit {result.returncode}); see {log_path}")
-    for marker in ("timestep too small", "simulation(s) aborted", "doAnalyses: TRAN"):
+    for marker in ("timestep too small", "simulation(s) aborted", "doAnalyses: TRAN", "fatal error"):
         if marker in text:
             raise BenchError(f"ngspice: '{marker}'; see {log_path}")
+    check_time_reversals(text, log_path)
     return text
+
+
+# Largest step back that the logic may be asked to take, and how many such steps a run may hold
+REVERSAL_LIMIT_S = 5e-9
+REVERSAL_COUNT = 50
+
+
+def check_time_reversals(text, log_path):
+    """Accept only short, rare steps back of the analog solver behind the logic.
+
+    When ngspice rejects a time step after Icarus has advanced, the shim reports a time
+    reversal and keeps the logic's later state. Logic events lie on the 62.5 ns clock grid, so
+    a step back of a few nanoseconds moves at most one edge by that much.
+    """
+    import re
+    lines = [line for line in text.splitlines() if "Error" in line and "time reversal" not in line
+             and "measure" not in line]
+    if lines:
+        raise BenchError(f"ngspice: {lines[0].strip()}; see {log_path}")
+    reversals = re.findall(r"time reversal \(([-0-9.e+]+)->([-0-9.e+]+)\)", text)
+    if len(reversals) != text.count("time reversal"):
+        raise BenchError(f"unparsed time reversal message; see {log_path}")
+    worst = max((float(a) - float(b) for a, b in reversals), default=0.0)
+    if worst > REVERSAL_LIMIT_S or len(reversals) > REVERSAL_COUNT:
+        raise BenchError(f"{len(reversals)} time reversals up to {worst * 1e9:.2f} ns; see {log_path}")
+    print(f"logic time reversals: {len(reversals)}, longest {worst * 1e9:.2f} ns", flush=True)
 
 
 def read_wrdata(path, names):
