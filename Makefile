@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/blume.toml
 STEP_RUN := build/signoff/blume.sim.step/spec/step/tt
 
-.PHONY: all rtl step test signoff gmid comparator clean
+.PHONY: all rtl step test signoff gmid comparator cal_pass clean
 
 all: step
 
@@ -34,6 +34,13 @@ gmid:
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner tt
+
+# One calibration pass on transistors, at each corner and in the mismatch run at tt.
+# About 35 minutes a sample, so it runs outside CI.
+cal_pass: rtl
+	signoff sim benches/cal_pass.toml cal_pass --corner tt
+	signoff sim --out build/signoff/cal_pass_slow benches/cal_pass.toml cal_pass --corner slow
+	signoff sim --out build/signoff/cal_pass_fast benches/cal_pass.toml cal_pass --corner fast
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ module blume_cosim (
     output logic [19:0] dac
 );
 
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        cal_skip = 1'b0;
     logic        trim_load = 1'b0;
     logic [23:0] trim_in = '0;
@@ -30,6 +30,8 @@ module blume_cosim (
 
     // Take the bench settings from the simulator's arguments
     initial begin
+        // Assert reset at time zero, so that the operating point sees the reset state
+        #0 rst_n = 1'b0;
         if ($value$plusargs("cal_skip=%d", cal_skip)) ;
         if ($value$plusargs("trim_load=%d", trim_load)) ;
         if ($value$plusargs("trim=%d", trim_in)) ;

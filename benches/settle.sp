@@ -21,7 +21,8 @@ rin_b vag in_b 1k
 rin_c vag in_c 1k
 rin_d vag in_d 1k
 
-* Control bus at logic levels: a clamp phase of INT1 first, then slot A from 1.1 us
+* Control bus at logic levels: both amplifiers clamped from the start, so that the operating
+* point is a closed loop, then slot A from 1.1 us
 * The real level shifters and drivers inside the chip make the switch edges
 v_p1_a p1_a 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 937.5n 8000n)
 v_p2_a p2_a 0 pulse(0 {vddd} 2100.0n 0.3n 0.3n 937.5n 8000n)
@@ -35,8 +36,8 @@ v_slot_c slot_c 0 pulse(0 {vddd} 5100.0n 0.3n 0.3n 1875.0n 8000n)
 v_p1_d p1_d 0 pulse(0 {vddd} 7100.0n 0.3n 0.3n 937.5n 8000n)
 v_p2_d p2_d 0 pulse(0 {vddd} 8100.0n 0.3n 0.3n 937.5n 8000n)
 v_slot_d slot_d 0 pulse(0 {vddd} 7100.0n 0.3n 0.3n 1875.0n 8000n)
-v_clamp1 clamp1 0 pulse(0 {vddd} 100.0n 0.3n 0.3n 937.5n 2000n)
-v_clamp2 clamp2 0 pulse(0 {vddd} 1100.0n 0.3n 0.3n 875.0n 2000n)
+v_clamp1 clamp1 0 pwl(0 {vddd} 1037.5n {vddd} 1037.8n 0 2100n 0 2100.3n {vddd} 3037.5n {vddd} 3037.8n 0 4100n 0 4100.3n {vddd} 5037.5n {vddd} 5037.8n 0)
+v_clamp2 clamp2 0 pwl(0 {vddd} 1975n {vddd} 1975.3n 0 3100n 0 3100.3n {vddd} 3975n {vddd} 3975.3n 0)
 v_cal cal 0 0
 v_reset_ci reset_ci 0 0
 v_rd_a rd_a 0 0
@@ -82,6 +83,9 @@ cpin_dn pin_dn 0 4p
 .ic v(xup.v1)=1.5 v(xup.x1)=1.5 v(out_up)=1.5 v(xup.x2)=1.5 v(xup.xbr.c1a)=1.5 v(xup.xbr.c4a)=1.5 v(xup.xbr.vos)=1.5 v(xup.xbr.v1s)=1.5 v(xup.xbr.vsel)=1.5 v(xup.xbr.c2ta)=1.5 v(xup.xbr.c2ba)=1.5 v(xup.xbr.c3ta)=1.5 v(xup.xbr.c3ba)=1.5 v(xup.xbr.c3ma)=1.5 v(xup.xdac_a.top)=1.5 v(xup.xbr.c2tb)=1.5 v(xup.xbr.c2bb)=1.5 v(xup.xbr.c3tb)=1.5 v(xup.xbr.c3bb)=1.5 v(xup.xbr.c3mb)=1.5 v(xup.xdac_b.top)=1.5 v(xup.xbr.c2tc)=1.5 v(xup.xbr.c2bc)=1.5 v(xup.xbr.c3tc)=1.5 v(xup.xbr.c3bc)=1.5 v(xup.xbr.c3mc)=1.5 v(xup.xdac_c.top)=1.5 v(xup.xbr.c2td)=1.5 v(xup.xbr.c2bd)=1.5 v(xup.xbr.c3td)=1.5 v(xup.xbr.c3bd)=1.5 v(xup.xbr.c3md)=1.5 v(xup.xdac_d.top)=1.5
 .ic v(xdn.v1)=1.5 v(xdn.x1)=1.5 v(out_dn)=1.5 v(xdn.x2)=1.5 v(xdn.xbr.c1a)=1.5 v(xdn.xbr.c4a)=1.5 v(xdn.xbr.vos)=1.5 v(xdn.xbr.v1s)=1.5 v(xdn.xbr.vsel)=1.5 v(xdn.xbr.c2ta)=1.5 v(xdn.xbr.c2ba)=1.5 v(xdn.xbr.c3ta)=1.5 v(xdn.xbr.c3ba)=1.5 v(xdn.xbr.c3ma)=1.5 v(xdn.xdac_a.top)=1.5 v(xdn.xbr.c2tb)=1.5 v(xdn.xbr.c2bb)=1.5 v(xdn.xbr.c3tb)=1.5 v(xdn.xbr.c3bb)=1.5 v(xdn.xbr.c3mb)=1.5 v(xdn.xdac_b.top)=1.5 v(xdn.xbr.c2tc)=1.5 v(xdn.xbr.c2bc)=1.5 v(xdn.xbr.c3tc)=1.5 v(xdn.xbr.c3bc)=1.5 v(xdn.xbr.c3mc)=1.5 v(xdn.xdac_c.top)=1.5 v(xdn.xbr.c2td)=1.5 v(xdn.xbr.c2bd)=1.5 v(xdn.xbr.c3td)=1.5 v(xdn.xbr.c3bd)=1.5 v(xdn.xbr.c3md)=1.5 v(xdn.xdac_d.top)=1.5
 
+* The operating point of two whole chips fails at the fast corner with reltol=1e-4; the 5 ns
+* step limit keeps the settling waveform accurate at reltol=1e-3
+.options reltol=1e-3
 .tran 2n 5.1u 0 5n
 .save v(xup.v1) v(out_up) v(xdn.v1) v(out_dn)
 

@@ -43,8 +43,9 @@ xs2ya c2ta x2 p2a p2ab vdd vss tgate wn=1u wp=2u
 cb2a c2ba vss 3.3f
 cw2ta c2ta vss 2f
 cw2ba c2ba vss 2f
-* C3A holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3a c3ta c3ba cap_cmim w=9.15u l=9.15u
+* C3A holds VO for a frame, then its top plate flips onto X1: the inverting branch.
+* Each C3 is 10 fF under k3 x CI, which its top-plate switches and wiring add (step fit at tt)
+xc3a c3ta c3ba cap_cmim w=8.78u l=8.78u
 * Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
 xs3oa c3ta c3ma p2a p2ab vdd vss tgate wn=1u wp=2u
 xs3sa c3ma vos sla slab vdd vss tgate wn=1u wp=2u
@@ -67,7 +68,7 @@ cb2b c2bb vss 4.0f
 cw2tb c2tb vss 2f
 cw2bb c2bb vss 2f
 * C3B holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3b c3tb c3bb cap_cmim w=12.52u l=12.52u
+xc3b c3tb c3bb cap_cmim w=12.25u l=12.25u
 * Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
 xs3ob c3tb c3mb p2b p2bb vdd vss tgate wn=1u wp=2u
 xs3sb c3mb vos slb slbb vdd vss tgate wn=1u wp=2u
@@ -90,7 +91,7 @@ cb2c c2bc vss 8.3f
 cw2tc c2tc vss 2f
 cw2bc c2bc vss 2f
 * C3C holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3c c3tc c3bc cap_cmim w=20.21u l=20.21u
+xc3c c3tc c3bc cap_cmim w=20.05u l=20.05u
 * Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
 xs3oc c3tc c3mc p2c p2cb vdd vss tgate wn=1u wp=2u
 xs3sc c3mc vos slc slcb vdd vss tgate wn=1u wp=2u
@@ -113,7 +114,7 @@ cb2d c2bd vss 13.9f
 cw2td c2td vss 2f
 cw2bd c2bd vss 2f
 * C3D holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3d c3td c3bd cap_cmim w=26.75u l=26.75u
+xc3d c3td c3bd cap_cmim w=26.63u l=26.63u
 * Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
 xs3od c3td c3md p2d p2db vdd vss tgate wn=1u wp=2u
 xs3sd c3md vos sld sldb vdd vss tgate wn=1u wp=2u

@@ -125,9 +125,10 @@ module blume_logic (
         if (!rst_n) begin
             cal      <= 1'b0;
             cal_done <= 1'b0;
+            // Both amplifiers clamped to unity gain in reset, so that every node has a defined level
             reset_ci <= 1'b1;
-            clamp1   <= 1'b0;
-            clamp2   <= 1'b0;
+            clamp1   <= 1'b1;
+            clamp2   <= 1'b1;
             p1       <= '0;
             p2       <= '0;
             slot     <= '0;

@@ -23,13 +23,14 @@ def read_samples(path):
     samples = {}
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["channel", "frame", "out_v"]:
-        raise SystemExit(f"error: {path} has no channel,frame,out_v header")
+    if not rows or rows[0] != ["channel", "frame", "rise_v", "fall_v"]:
+        raise SystemExit(f"error: {path} has no channel,frame,rise_v,fall_v header")
     for row in rows[1:]:
-        if len(row) != 3:
+        if len(row) != 4:
             raise SystemExit(f"error: garbled line in {path}: {row}")
         try:
-            samples.setdefault(row[0], []).append((int(row[1]), float(row[2])))
+            # Half the difference of the rising and falling steps, free of offsets
+            samples.setdefault(row[0], []).append((int(row[1]), (float(row[2]) - float(row[3])) / 2))
         except ValueError:
             raise SystemExit(f"error: garbled line in {path}: {row}") from None
     return samples
@@ -52,18 +53,17 @@ def main():
         if channel not in samples:
             raise SystemExit(f"error: channel {channel} missing from {sys.argv[1]}")
         frames, values = zip(*samples[channel])
-        reference = values[0]
-        run = [(n, v - reference) for n, v in zip(frames, values) if n >= 0]
+        run = [(n, v) for n, v in zip(frames, values) if n >= 0]
         ideal = nominal_step(channel, len(run))
         axis.plot([n for n, _ in run], [1e3 * v for _, v in run], "o", label="transistors")
         axis.plot(range(len(ideal)), [1e3 * v for v in ideal], "-", label="H(z)")
         axis.set_title(f"Channel {channel.upper()} ({hz_fit.CHANNELS[channel][0] / 1e3:g} kHz)")
-        axis.set_ylabel("OUT - reset level (mV)")
+        axis.set_ylabel("OUT (mV)")
         axis.grid(True, alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("frame (8 us)")
     axes[0][0].legend()
-    figure.suptitle("Step of 0.5 V on all inputs, tt, schematic")
+    figure.suptitle("Steps of +/-0.5 V on all inputs, half their difference, tt, schematic")
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"wrote {sys.argv[2]}")

@@ -17,10 +17,10 @@ RUN_FRAMES = 16
 STEP_V = 0.5
 
 
-def deck(env):
+def deck(env, step_v, waves_name):
     stop_us = RELEASE_CYCLES * 0.0625 + (SETTLE_FRAMES + RUN_FRAMES) * 8 + 0.2
     strobes = " ".join(f"v(xdut.p2e_{c})" for c in wc.CHANNELS)
-    levels = {c: f"pwl(0 {wc.VAG} 10n {wc.VAG + STEP_V})" for c in wc.CHANNELS}
+    levels = {c: f"pwl(0 {wc.VAG} 10n {wc.VAG + step_v})" for c in wc.CHANNELS}
     return "\n".join([
         "* Blume step response",
         f".include {env['SIGNOFF_HEADER']}",
@@ -34,8 +34,8 @@ def deck(env):
                         f"+release_cycles={RELEASE_CYCLES}"]),
         f".save v(out) {strobes} v(xdut.v1)",
         ".control",
-        f"tran 50n {stop_us:.3f}u",
-        f"wrdata step_waves.txt v(out) {strobes}",
+        f"tran 50n {stop_us:.3f}u uic",
+        f"wrdata {waves_name} v(out) {strobes}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -45,24 +45,33 @@ def main():
     env = wc.environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    deck_path = folder / "step.sp"
-    deck_path.write_text(deck(env))
-    wc.run_ngspice(deck_path, folder / "step.log")
+
+    # Run a rising and a falling step together; their difference cancels the charge that every
+    # frame adds to each integrator, which would otherwise read as gain and damping
+    runs = {}
+    for name, step_v in (("rise", STEP_V), ("fall", -STEP_V)):
+        path = folder / f"step_{name}.sp"
+        path.write_text(deck(env, step_v, f"step_{name}.txt"))
+        runs[name] = path
+    wc.run_ngspice_parallel(list(runs.values()))
 
     names = ["out"] + [f"p2e_{c}" for c in wc.CHANNELS]
-    time, waves = wc.read_wrdata(folder / "step_waves.txt", names)
-    print("demultiplexing OUT", flush=True)
-    strobes = {c: waves[f"p2e_{c}"] for c in wc.CHANNELS}
-    samples = demux.demultiplex(time, waves["out"], strobes, vdd / 2, count=RUN_FRAMES + 2)
+    samples = {}
+    for name in runs:
+        time, waves = wc.read_wrdata(folder / f"step_{name}.txt", names)
+        print(f"demultiplexing OUT of the {name} step", flush=True)
+        strobes = {c: waves[f"p2e_{c}"] for c in wc.CHANNELS}
+        samples[name] = demux.demultiplex(time, waves["out"], strobes, vdd / 2, count=RUN_FRAMES + 2)
 
     with open(folder / "step_samples.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["channel", "frame", "out_v"])
+        writer.writerow(["channel", "frame", "rise_v", "fall_v"])
         for c in wc.CHANNELS:
-            for n, value in enumerate(samples[c]):
-                writer.writerow([c, n - 2, f"{value:.7f}"])
+            for n, (rise, fall) in enumerate(zip(samples["rise"][c], samples["fall"][c])):
+                writer.writerow([c, n - 2, f"{rise:.7f}", f"{fall:.7f}"])
 
-    per_channel = hz_fit.judge_samples(samples, STEP_V)
+    difference = {c: samples["rise"][c] - samples["fall"][c] for c in wc.CHANNELS}
+    per_channel = hz_fit.judge_samples(difference, 2 * STEP_V)
     for c, figures in per_channel.items():
         print(f"channel {c}: gain error {figures['gain_err_db']:.3f} dB, centre {figures['f0_hz']:.0f} Hz, "
               f"bandwidth {figures['bw_hz']:.0f} Hz", flush=True)
