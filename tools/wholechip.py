@@ -139,6 +139,7 @@ def dut_line():
         f"xdut in_a in_b in_c in_d vag vtrp vtrn out cmp {bus} vdd vddd 0 blume",
         "rpin out pin 500",
         "cpin pin 0 4p",
+        ".ic v(xdut.x1)=1.5 v(xdut.v1)=1.5 v(xdut.x2)=1.5 v(out)=1.5 v(pin)=1.5",
     ])
 
 
