@@ -95,14 +95,11 @@ run
 * Settling of a 1 V step: P1 of A for INT1, P2 of A for INT2
 meas tran v1_final find v(xup.v1) at=2.035u
 meas tran vo_final find v(out_up) at=3.035u
-let v1_low = v1_final - 1m
-let v1_high = v1_final + 1m
-let vo_low = vo_final - 1m
-let vo_high = vo_final + 1m
-meas tran v1_last_lo when v(xup.v1)=$&v1_low cross=last from=1.1u to=2.035u
-meas tran v1_last_hi when v(xup.v1)=$&v1_high cross=last from=1.1u to=2.035u
-meas tran vo_last_lo when v(out_up)=$&vo_low cross=last from=2.1u to=3.035u
-meas tran vo_last_hi when v(out_up)=$&vo_high cross=last from=2.1u to=3.035u
+* Take the last time each error leaves the 1 mV band, from whichever side it approaches
+let v1_error = abs(v(xup.v1) - v1_final)
+let vo_error = abs(v(out_up) - vo_final)
+meas tran v1_last when v1_error=1m cross=last from=1.1u to=2.035u
+meas tran vo_last when vo_error=1m cross=last from=2.1u to=3.035u
 
 * Memory of A in B across the clamp
 meas tran v1a_dn find v(xdn.v1) at=2.035u
@@ -111,8 +108,8 @@ meas tran v1b_dn find v(xdn.v1) at=4.035u
 meas tran vob_up find v(out_up) at=5.035u
 meas tran vob_dn find v(out_dn) at=5.035u
 
-let int1_us = (max(v1_last_lo, v1_last_hi) - 1.1u) * 1e6
-let int2_us = (max(vo_last_lo, vo_last_hi) - 2.1u) * 1e6
+let int1_us = (v1_last - 1.1u) * 1e6
+let int2_us = (vo_last - 2.1u) * 1e6
 let mem_int1_db = 20 * log10(abs(v1b_up - v1b_dn) / 2 + 1e-9)
 let mem_int2_db = 20 * log10(abs(vob_up - vob_dn) / 2 + 1e-9)
 print int1_us int2_us mem_int1_db mem_int2_db

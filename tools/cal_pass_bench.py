@@ -72,7 +72,7 @@ def deck(env, plusargs, frames, saves, waves_name):
         wc.logic_lines(plusargs),
         ".save " + " ".join(saves),
         ".control",
-        f"tran 50n {stop_us:.3f}u uic",
+        f"tran 50n {stop_us:.3f}u",
         f"wrdata {waves_name} " + " ".join(saves),
         ".endc",
         ".end",

@@ -31,7 +31,7 @@ def deck(env):
         wc.logic_lines(plusargs),
         ".save i(vdd) v(cal_done)",
         ".control",
-        f"tran 50n {stop_us:.3f}u uic",
+        f"tran 50n {stop_us:.3f}u",
         "wrdata idd_waves.txt i(vdd) v(cal_done)",
         ".endc",
         ".end",

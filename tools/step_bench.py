@@ -34,7 +34,7 @@ def deck(env, step_v, waves_name):
                         f"+release_cycles={RELEASE_CYCLES}"]),
         f".save v(out) {strobes} v(xdut.v1)",
         ".control",
-        f"tran 50n {stop_us:.3f}u uic",
+        f"tran 50n {stop_us:.3f}u",
         f"wrdata {waves_name} v(out) {strobes}",
         ".endc",
         ".end",

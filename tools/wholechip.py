@@ -126,8 +126,8 @@ def supplies():
         f"vtrn_src vtrn_s 0 {VTRN}",
         "rtrn vtrn_s vtrn 50",
         "ctrn vtrn 0 100n",
-        "* Runs start from these levels with uic: at the fast corner the operating point of the",
-        "* whole circuit failed with every switch open, and the reset frames clear the start",
+        "* An attempt that starts with uic starts from these levels, because the operating point of",
+        "* the whole circuit can fail with every switch open; the reset frames clear the start",
         f".ic v(vag)={VAG} v(vtrp)={VTRP} v(vtrn)={VTRN}",
     ])
 
@@ -159,9 +159,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-# The solver still stops now and then at a switching edge ("timestep too small"). Such a run is
-# repeated once with trapezoidal integration, which passed where Gear stopped; a second stop fails.
-FALLBACK = (".options method=gear", ".options method=trap")
+# The solver still stops now and then: at the first time point, or at a switching edge
+# ("timestep too small"), and which corner it hits moves with small changes. A stopped run is
+# repeated with the next way of starting and integrating, at most four in all: from the operating
+# point or from the initial conditions (uic), with Gear or trapezoidal integration.
+ATTEMPTS = (("", "method=gear"), (" uic", "method=gear"), ("", "method=trap"), (" uic", "method=trap"))
 
 
 class StepTooSmall(BenchError):
@@ -177,28 +179,56 @@ def _run_once(deck_path, log_path):
     return check_log(result.returncode, log_path)
 
 
-def _fallback_deck(deck_path):
+def _attempt_deck(deck_path, index):
+    """Write the deck for one attempt: the tran line's start and the integration method."""
+    start, method = ATTEMPTS[index]
     text = Path(deck_path).read_text()
-    if FALLBACK[0] not in text:
-        raise BenchError(f"{deck_path} has no Gear options line to fall back from")
-    path = Path(deck_path).with_name(Path(deck_path).stem + "_trap.sp")
-    path.write_text(text.replace(FALLBACK[0], FALLBACK[1]))
+    if ".options method=gear" not in text or "\ntran " not in text:
+        raise BenchError(f"{deck_path} has no Gear options line or no tran line")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("tran "):
+            line = line.replace(" uic", "") + start
+        if line.startswith(".options method=gear"):
+            line = line.replace("method=gear", method)
+        lines.append(line)
+    path = Path(deck_path).with_name(f"{Path(deck_path).stem}_try{index + 1}.sp")
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_ngspice(deck_path, log_path):
-    try:
-        return _run_once(deck_path, log_path)
-    except StepTooSmall as error:
-        print(f"{error}; repeating with trapezoidal integration", flush=True)
-        return _run_once(_fallback_deck(deck_path), Path(log_path).with_name(Path(log_path).stem + "_trap.log"))
+def run_ngspice(deck_path, log_path=None):
+    """Run a deck, repeating it with the next attempt when the solver stops."""
+    errors = []
+    for index in range(len(ATTEMPTS)):
+        path = _attempt_deck(deck_path, index)
+        try:
+            return _run_once(path, path.with_suffix(".log"))
+        except StepTooSmall as error:
+            errors.append(str(error))
+            print(f"{error}; trying again", flush=True)
+    raise BenchError("every attempt stopped: " + "; ".join(errors))
+
+
+def run_ngspice_parallel(deck_paths):
+    """Run independent decks at once, one ngspice thread each, with their attempts in turn."""
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(deck_paths)) as pool:
+        futures = [pool.submit(run_ngspice, path) for path in deck_paths]
+        failures = []
+        for future in futures:
+            try:
+                future.result()
+            except BenchError as error:
+                failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def check_log(returncode, log_path):
     text = Path(log_path).read_text(errors="replace")
-    if "initial timepoint" in text or "operating point could not" in text:
-        raise BenchError(f"ngspice: no operating point; see {log_path}")
-    if "Timestep too small" in text or "timestep too small" in text:
+    if ("Timestep too small" in text or "timestep too small" in text or "initial timepoint" in text
+            or "operating point could not" in text):
         raise StepTooSmall(f"ngspice: timestep too small; see {log_path}")
     if returncode != 0:
         raise BenchError(f"ngspice failed (exit {returncode}); see {log_path}")
@@ -234,36 +264,6 @@ def check_time_reversals(text, log_path):
     if worst > REVERSAL_LIMIT_S or len(reversals) > REVERSAL_COUNT:
         raise BenchError(f"{len(reversals)} time reversals up to {worst * 1e9:.2f} ns; see {log_path}")
     print(f"logic time reversals: {len(reversals)}, longest {worst * 1e9:.2f} ns", flush=True)
-
-
-def run_ngspice_parallel(deck_paths):
-    """Run independent decks at once, one ngspice thread each, and check every log."""
-    processes = []
-    for deck_path in deck_paths:
-        folder = Path(deck_path).parent
-        write_spiceinit(folder)
-        log_path = Path(deck_path).with_suffix(".log")
-        print(f"running ngspice on {Path(deck_path).name}", flush=True)
-        log = open(log_path, "w")
-        processes.append((subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT), log, log_path))
-    failures = []
-    for deck_path, (process, log, log_path) in zip(deck_paths, processes):
-        process.wait()
-        log.close()
-        try:
-            check_log(process.returncode, log_path)
-        except StepTooSmall as error:
-            print(f"{error}; repeating with trapezoidal integration", flush=True)
-            fallback = _fallback_deck(deck_path)
-            try:
-                _run_once(fallback, fallback.with_suffix(".log"))
-            except BenchError as second:
-                failures.append(str(second))
-        except BenchError as error:
-            failures.append(str(error))
-    if failures:
-        raise BenchError("; ".join(failures))
 
 
 def read_wrdata(path, names):
