@@ -33,7 +33,7 @@ gmid:
 	$(PYTHON) tools/gmid_sweep.py ff
 
 comparator:
-	signoff sim $(CONFIG) comparator --corner tt
+	signoff sim -j 1 $(CONFIG) comparator --corner tt --samples 10
 
 # One calibration pass on transistors, at each corner and in the mismatch run at tt.
 # About 35 minutes a sample, so it runs outside CI.

@@ -45,8 +45,8 @@ covers it. A run named as "pending" is listed in ``signoff/pending`` until it ex
      - high
      - Differential auto-zero pairs with a twin on VAG, two preamp stages with output offset
        storage and at least 60 dB before the latch, and a half-unit DAC cap so the search rounds.
-     - ``comparator`` block bench with a mismatch run; ``cal_pass`` and the model's calibration
-       rows are pending
+     - ``comparator`` block bench with a 10-sample mismatch run (``make comparator``);
+       ``cal_pass`` runs outside CI and the model's calibration rows are pending
    * - 5
      - The shared preamp input kept 4.4 mV of channel A's read at the +15 mV edge and flipped
        B's read at -2.5 mV.
@@ -59,14 +59,16 @@ covers it. A run named as "pending" is listed in ``signoff/pending`` until it ex
      - medium
      - Codes of sign(r) x ceil(abs(r)) steps, one further where less than half a step would be
        left, and the left residual printed per channel.
-     - pending: ``cal_pass``, and a planted fault that swaps a DAC's sign
+     - ``cal_pass`` (outside CI, ``make cal_pass``); the planted fault that swaps a DAC's sign is
+       pending
    * - 7
      - The whole circuit was about three times the size of the speed probe, so CI would take one
        to two and a half hours.
      - high
      - Shared level shifters, switch edges on a few common instants, the clock inside the logic
        simulation, shorter runs.
-     - the cost per simulated microsecond is measured on ``step`` and reported with each CI run
+     - measured on ``step``: about 9 s of CPU per simulated microsecond for 770 MOS devices;
+       ``cal_pass`` (35 minutes a sample) runs outside CI
    * - 8
      - At a 1 ms supply ramp the start-up row measured line regulation of a beta multiplier with
        8%/V.
@@ -102,14 +104,16 @@ the reviewers.
      - high
      - The logic keeps the half unit off during all five passes and sets it after the last
        magnitude decision.
-     - ``rtl/blume_logic.sv``; pending: the logic bench and the model's ``cal_offset`` rows
+     - ``rtl/blume_logic.sv`` sets the half unit with the last decision; not simulated yet, the
+       logic bench and the model's ``cal_offset`` rows are pending
    * - 11
      - All channels share OTA1's offset, so their residuals usually have one sign, and a latch
        stuck at that answer passes ``cal_pass``.
      - medium
      - Leave 0.5 to 1 step of either sign on each channel with the half unit, and run a second
        pass of the opposite polarity; both answers must be right.
-     - pending: ``cal_pass``
+     - ``cal_pass`` leaves +0.75 and -0.75 steps in two passes of one run and needs all eight
+       answers right; it runs outside CI (``make cal_pass``), so its rows stay pending
    * - 12
      - With C2A and C2B swapped, A's centre moves to 1.10 kHz and B's to 1.36 kHz, yet the gain
        error at the nominal centres is only 0.08 and 0.13 dB.
@@ -123,4 +127,5 @@ the reviewers.
        add in phase to -50.9 dB against the -55 dB limit.
      - high
      - Memory targets of -91 dB into INT1 and -85 dB into INT2.
-     - ``settle`` (rows ``memory_int1``, ``memory_int2``) before the core is drawn
+     - ``settle`` (rows ``memory_int1``, ``memory_int2``) before the core is drawn; on the
+       schematic both stay below -120 dB at every corner

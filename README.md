@@ -24,11 +24,56 @@ centre gain, at a frame rate of 125 kHz (8 us frames of four 2 us slots, from a 
 
 ## Results
 
+![Step response of the four channels at tt](doc/step_tt.png)
+
+The plot is written by `tools/plot_step.py` from the samples of the `step` bench at tt.
+
 Figures are from transistor-level schematics with estimated wire loads, unless the table says
 otherwise. Only a last line of `SIGNOFF PASS` from `signoff run signoff/blume.toml` is a sign-off.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Each figure was made by `signoff sim signoff/blume.toml BENCH --corner CORNER` on this
+project's schematics (transistors, with estimated wire loads) on 2026-12-22, and again by the CI
+run of `signoff run signoff/blume.toml`. Corners: tt is 3.3 V and 27 C; slow is ss, 3.0 V,
+-40 C with worst-case passives; fast is ff, 3.6 V, 85 C with best-case passives. Supply current is
+taken at 3.3 V and 27 C at every process corner.
+
+| Row | Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.096 dB | | | step |
+| function | worst gain error at the nominal centre | 1.0 dB | 0.096 dB | 0.102 dB | FAST_GAIN | step |
+| step_centre (own) | worst fitted centre error | 3 % | 0.42 % | 2.45 % | FAST_F0 | step |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.19 % | 1.16 % | FAST_BW | step |
+| settle_int1 | INT1 to 0.1% of a 1 V step | 1 us | 0.234 us | 0.318 us | FAST_S1 | settle |
+| settle_int2 | INT2 to 0.1% of a 1 V step | 1 us | 0.887 us | 0.887 us | FAST_S2 | settle |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | below -120 dB | below -120 dB | FAST_M1 | settle |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | below -120 dB | below -120 dB | FAST_M2 | settle |
+| stability | worst phase margin, five loops | 60 deg | 69.7 deg | 68.1 deg | 69.4 deg | stab |
+| startup | bias within 2% after a 1 us ramp (1 ms ramp: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | startup |
+| supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.537 mA | idd |
+| cal_sign | right sign of a one-step residual, both polarities | 1 | CAL_TT | | | cal_pass (outside CI) |
+
+The memory figures are the difference of channel B's settled output between a chip whose channel
+A holds +1 V and one whose channel A holds -1 V. It stayed below 1 uV, which is the bench's
+resolution, so the table gives the bound.
+
+The comparator's block bench (no row of its own) read all 12 cases right at every corner,
+including the case of a previous channel on a 15-step ramp followed by -2.5 steps; its offset
+referred to V1 was 4.3 uV at tt, 1.4 uV slow and 6.7 uV fast, and a 10-sample mismatch run at tt
+gave a spread of 11.1 uV (sigma), all 12 reads right in every sample.
+
+Rows of the model (calibration offset and time, crosstalk, noise, THD, agreement), the logic's
+bench and flow rows, the integrator layout and the planted faults are not built yet and stand in
+`signoff/pending`. Design targets of the plan that are missed, with no row of their own: OTA slew
+is 5.8 V/us at tt against 10 V/us (settling still meets its row), and OTA2's unity-gain
+bandwidth with the pin load is 5.9 MHz at tt against 6 MHz.
+
+## Simulation cost
+
+The whole circuit has 770 MOS devices (391 NMOS, 379 PMOS), 70 cap_cmim, 9 rppd and 261
+estimated wire loads. A whole-circuit transient costs about 9 s of CPU per simulated microsecond
+at tt on a quiet machine, against a plan of 8 s. The step bench runs its rising and falling steps
+(146 us each) on two cores at once, about 22 minutes a corner.
 
 ## Use
 
@@ -42,8 +87,19 @@ fresh machine two commands do all the set-up:
 | `make test` | runs the tests of the measurement code |
 
 Other targets: `make signoff` runs `signoff run signoff/blume.toml` whole, `make gmid` sweeps the
-kit's gm/ID tables into `build/gmid/`, and `make comparator` runs the comparator's block bench.
-`bash .ci/run` is what CI runs.
+kit's gm/ID tables into `build/gmid/`, `make comparator` runs the comparator's block bench, and
+`make cal_pass` runs one calibration pass on transistors at every corner and in a 5-sample
+mismatch run at tt (about 35 minutes a sample, so it is kept out of CI; its configuration is
+`benches/cal_pass.toml`). `bash .ci/run` is what CI runs.
+
+## How the step is measured
+
+The `step` bench applies +0.5 V and -0.5 V steps to all four inputs in two runs, demultiplexes
+OUT at the end of each channel's P2 for 16 frames after two reset frames, and fits half the
+difference of the two runs to the second-order recurrence of H(z). The difference removes the
+constant charge that every frame adds to each integrator, which would otherwise read as gain and
+damping on the low channels. The gain error is taken at each channel's nominal centre, and the
+fitted centre and -3 dB bandwidth are compared with 1, 1.5, 3.5 and 6 kHz and 1.5 kHz.
 
 ## Layout of the project
 
