@@ -41,18 +41,19 @@ taken at 3.3 V and 27 C at every process corner.
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.096 dB | | | step |
-| function | worst gain error at the nominal centre | 1.0 dB | 0.096 dB | 0.102 dB | FAST_GAIN | step |
-| step_centre (own) | worst fitted centre error | 3 % | 0.42 % | 2.45 % | FAST_F0 | step |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.19 % | 1.16 % | FAST_BW | step |
-| settle_int1 | INT1 to 0.1% of a 1 V step | 1 us | 0.234 us | 0.318 us | FAST_S1 | settle |
-| settle_int2 | INT2 to 0.1% of a 1 V step | 1 us | 0.887 us | 0.887 us | FAST_S2 | settle |
-| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | below -120 dB | below -120 dB | FAST_M1 | settle |
-| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | below -120 dB | below -120 dB | FAST_M2 | settle |
+| function | worst gain error at the nominal centre | 1.0 dB | 0.096 dB | 0.102 dB | 0.096 dB | step |
+| step_centre (own) | worst fitted centre error | 3 % | 0.42 % | 2.45 % | 0.52 % | step |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.19 % | 1.16 % | 0.61 % | step |
+| settle_int1 | INT1 to 0.1% of a 1 V step | 1 us | 0.234 us | 0.318 us | 0.607 us | settle |
+| settle_int2 | INT2 to 0.1% of a 1 V step | 1 us | 0.887 us | 0.887 us | 0.876 us | settle |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | below -120 dB | below -120 dB | below -120 dB | settle |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | below -120 dB | below -120 dB | below -120 dB | settle |
 | stability | worst phase margin, five loops | 60 deg | 69.7 deg | 68.1 deg | 69.4 deg | stab |
 | startup | bias within 2% after a 1 us ramp (1 ms ramp: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | startup |
 | supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.537 mA | idd |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | CAL_TT | | | cal_pass (outside CI) |
 
+At the fast corner the preloaded step of the settling bench arrives as 0.89 V rather than 1 V.
 The memory figures are the difference of channel B's settled output between a chip whose channel
 A holds +1 V and one whose channel A holds -1 V. It stayed below 1 uV, which is the bench's
 resolution, so the table gives the bound.
