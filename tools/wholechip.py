@@ -159,14 +159,18 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-# The solver still stops now and then: at the first time point, or at a switching edge
-# ("timestep too small"), and which corner it hits moves with small changes. A stopped run is
-# repeated with the next way of starting and integrating, at most four in all: from the operating
-# point or from the initial conditions (uic), with Gear or trapezoidal integration.
-ATTEMPTS = (("", "method=gear"), (" uic", "method=gear"), ("", "method=trap"), (" uic", "method=trap"))
+# The solver still stops now and then, and which run it hits moves with small changes. A run that
+# stops at its first time point is repeated from the initial conditions (uic) in place of the
+# operating point; one that stops later ("timestep too small" at a switching or latch edge) is
+# repeated with trapezoidal in place of Gear integration. Four attempts at most.
+ATTEMPT_LIMIT = 4
 
 
 class StepTooSmall(BenchError):
+    pass
+
+
+class NoStart(StepTooSmall):
     pass
 
 
@@ -179,18 +183,17 @@ def _run_once(deck_path, log_path):
     return check_log(result.returncode, log_path)
 
 
-def _attempt_deck(deck_path, index):
+def _attempt_deck(deck_path, index, uic, method):
     """Write the deck for one attempt: the tran line's start and the integration method."""
-    start, method = ATTEMPTS[index]
     text = Path(deck_path).read_text()
     if ".options method=gear" not in text or "\ntran " not in text:
         raise BenchError(f"{deck_path} has no Gear options line or no tran line")
     lines = []
     for line in text.splitlines():
         if line.startswith("tran "):
-            line = line.replace(" uic", "") + start
+            line = line.replace(" uic", "") + (" uic" if uic else "")
         if line.startswith(".options method=gear"):
-            line = line.replace("method=gear", method)
+            line = line.replace("method=gear", f"method={method}")
         lines.append(line)
     path = Path(deck_path).with_name(f"{Path(deck_path).stem}_try{index + 1}.sp")
     path.write_text("\n".join(lines) + "\n")
@@ -198,15 +201,22 @@ def _attempt_deck(deck_path, index):
 
 
 def run_ngspice(deck_path, log_path=None):
-    """Run a deck, repeating it with the next attempt when the solver stops."""
+    """Run a deck, repeating it in another way when the solver stops."""
+    uic, method = False, "gear"
     errors = []
-    for index in range(len(ATTEMPTS)):
-        path = _attempt_deck(deck_path, index)
+    for index in range(ATTEMPT_LIMIT):
+        path = _attempt_deck(deck_path, index, uic, method)
         try:
             return _run_once(path, path.with_suffix(".log"))
+        except NoStart as error:
+            errors.append(str(error))
+            uic = not uic
         except StepTooSmall as error:
             errors.append(str(error))
-            print(f"{error}; trying again", flush=True)
+            if method == "trap":
+                break
+            method = "trap"
+        print(f"{errors[-1]}; trying again (uic {uic}, {method})", flush=True)
     raise BenchError("every attempt stopped: " + "; ".join(errors))
 
 
@@ -227,8 +237,9 @@ def run_ngspice_parallel(deck_paths):
 
 def check_log(returncode, log_path):
     text = Path(log_path).read_text(errors="replace")
-    if ("Timestep too small" in text or "timestep too small" in text or "initial timepoint" in text
-            or "operating point could not" in text):
+    if "initial timepoint" in text or "operating point could not" in text:
+        raise NoStart(f"ngspice: no start; see {log_path}")
+    if "Timestep too small" in text or "timestep too small" in text:
         raise StepTooSmall(f"ngspice: timestep too small; see {log_path}")
     if returncode != 0:
         raise BenchError(f"ngspice failed (exit {returncode}); see {log_path}")
