@@ -60,24 +60,7 @@ def logic_plusargs(first, second=None):
 
 def deck(env, plusargs, frames, saves, waves_name):
     stop_us = RELEASE_CYCLES * 0.0625 + frames * 8 + 0.3
-    return "\n".join([
-        "* Blume calibration pass",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        wc.hierarchy_includes(),
-        wc.OPTIONS,
-        wc.supplies(),
-        wc.inputs({}),
-        wc.dut_line(),
-        wc.logic_lines(plusargs),
-        ".save " + " ".join(saves),
-        ".control",
-        f"tran 50n {stop_us:.3f}u",
-        f"wrdata {waves_name} " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]) + "\n"
-
+    return wc.deck("Blume calibration pass", env, {}, plusargs, saves, saves, stop_us, waves_name)
 
 def main():
     env = wc.environment()

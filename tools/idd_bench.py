@@ -19,24 +19,8 @@ def deck(env):
     codes = [wc.signed_code(steps) for steps in TRIM_STEPS]
     plusargs = ["+cal_skip=1", "+trim_load=1", "+trim=" + wc.trim_word(codes), f"+release_cycles={RELEASE_CYCLES}"]
     stop_us = RELEASE_CYCLES * 0.0625 + 3 * 8 + 0.3
-    return "\n".join([
-        "* Blume supply current",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        wc.hierarchy_includes(),
-        wc.OPTIONS,
-        wc.supplies(),
-        wc.inputs({}),
-        wc.dut_line(),
-        wc.logic_lines(plusargs),
-        ".save i(vdd) v(cal_done)",
-        ".control",
-        f"tran 50n {stop_us:.3f}u",
-        "wrdata idd_waves.txt i(vdd) v(cal_done)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
+    saves = ["i(vdd)", "v(cal_done)"]
+    return wc.deck("Blume supply current", env, {}, plusargs, saves, saves, stop_us, "idd_waves.txt")
 
 def main():
     env = wc.environment()

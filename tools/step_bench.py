@@ -19,27 +19,12 @@ STEP_V = 0.5
 
 def deck(env, step_v, waves_name):
     stop_us = RELEASE_CYCLES * 0.0625 + (SETTLE_FRAMES + RUN_FRAMES) * 8 + 0.2
-    strobes = " ".join(f"v(xdut.p2e_{c})" for c in wc.CHANNELS)
+    strobes = [f"v(xdut.p2e_{c})" for c in wc.CHANNELS]
     levels = {c: f"pwl(0 {wc.VAG} 10n {wc.VAG + step_v})" for c in wc.CHANNELS}
-    return "\n".join([
-        "* Blume step response",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        wc.hierarchy_includes(),
-        wc.OPTIONS,
-        wc.supplies(),
-        wc.inputs(levels),
-        wc.dut_line(),
-        wc.logic_lines(["+cal_skip=1", "+trim_load=1", "+trim=" + wc.trim_word([0, 0, 0, 0]),
-                        f"+release_cycles={RELEASE_CYCLES}"]),
-        f".save v(out) {strobes} v(xdut.v1)",
-        ".control",
-        f"tran 50n {stop_us:.3f}u",
-        f"wrdata {waves_name} v(out) {strobes}",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
+    plusargs = ["+cal_skip=1", "+trim_load=1", "+trim=" + wc.trim_word([0, 0, 0, 0]),
+                f"+release_cycles={RELEASE_CYCLES}"]
+    return wc.deck("Blume step response", env, levels, plusargs, ["v(out)"] + strobes + ["v(xdut.v1)"],
+                   ["v(out)"] + strobes, stop_us, waves_name)
 
 def main():
     env = wc.environment()

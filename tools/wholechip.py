@@ -152,6 +152,27 @@ def inputs(levels):
     return "\n".join(lines)
 
 
+def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name):
+    """A whole-circuit deck: the circuit, its bench and one transient that writes a waveform file."""
+    return "\n".join([
+        f"* {title}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        hierarchy_includes(),
+        OPTIONS,
+        supplies(),
+        inputs(levels),
+        dut_line(),
+        logic_lines(plusargs),
+        ".save " + " ".join(saves),
+        ".control",
+        f"tran 50n {stop_us:.3f}u",
+        f"wrdata {waves_name} " + " ".join(written),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
