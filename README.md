@@ -53,7 +53,10 @@ taken at 3.3 V and 27 C at every process corner.
 | supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.537 mA | idd |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | CAL_TT | | | cal_pass (outside CI) |
 
-At the fast corner the preloaded step of the settling bench arrives as 0.89 V rather than 1 V.
+INT2's figure is set by a kick of about 1 mV when C3 samples VO one clock before the end of P2;
+the step itself settles in about 0.3 us. At the fast corner the preloaded step of the settling
+bench arrives as 0.89 V rather than 1 V. The slow corner's centre error comes from channel A
+(975 Hz), whose C3 is sized for the parasitics at tt.
 The memory figures are the difference of channel B's settled output between a chip whose channel
 A holds +1 V and one whose channel A holds -1 V. It stayed below 1 uV, which is the bench's
 resolution, so the table gives the bound.
