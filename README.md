@@ -32,31 +32,32 @@ Figures are from transistor-level schematics with estimated wire loads, unless t
 otherwise. Only a last line of `SIGNOFF PASS` from `signoff run signoff/blume.toml` is a sign-off.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
-Each figure was made by `signoff sim signoff/blume.toml BENCH --corner CORNER` on this
-project's schematics (transistors, with estimated wire loads) on 2026-12-22, and again by the CI
-run of `signoff run signoff/blume.toml`. Corners: tt is 3.3 V and 27 C; slow is ss, 3.0 V,
--40 C with worst-case passives; fast is ff, 3.6 V, 85 C with best-case passives. Supply current is
-taken at 3.3 V and 27 C at every process corner.
+Each figure comes from the CI run of `signoff run -j 8 signoff/blume.toml` on a clean clone of
+commit 80870f1 (2026-12-23), on this project's schematics (transistors, with estimated wire
+loads). Corners: tt is 3.3 V and 27 C; slow is ss, 3.0 V, -40 C with worst-case passives; fast is
+ff, 3.6 V, 85 C with best-case passives. Supply current is taken at 3.3 V and 27 C at every
+process corner.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.096 dB | | | step |
-| function | worst gain error at the nominal centre | 1.0 dB | 0.096 dB | 0.102 dB | 0.096 dB | step |
-| step_centre (own) | worst fitted centre error | 3 % | 0.42 % | 2.45 % | 0.52 % | step |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.19 % | 1.16 % | 0.61 % | step |
+| function | worst gain error at the nominal centre | 1.0 dB | 0.096 dB | 0.101 dB | 0.095 dB | step |
+| step_centre (own) | worst fitted centre error | 3 % | 0.08 % | 1.36 % | 0.83 % | step |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.51 % | 0.22 % | 0.72 % | step |
 | settle_int1 | INT1 to 0.1% of a 1 V step | 1 us | 0.234 us | 0.318 us | 0.607 us | settle |
 | settle_int2 | INT2 to 0.1% of a 1 V step | 1 us | 0.887 us | 0.887 us | 0.876 us | settle |
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | below -120 dB | below -120 dB | below -120 dB | settle |
 | memory_int2 (own) | channel A carried into B, INT2 | -85 dB | below -120 dB | below -120 dB | below -120 dB | settle |
 | stability | worst phase margin, five loops | 60 deg | 69.7 deg | 68.1 deg | 69.4 deg | stab |
 | startup | bias within 2% after a 1 us ramp (1 ms ramp: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | startup |
-| supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.537 mA | idd |
+| supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.533 mA | idd |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | CAL_TT | | | cal_pass (outside CI) |
 
 INT2's figure is set by a kick of about 1 mV when C3 samples VO one clock before the end of P2;
 the step itself settles in about 0.3 us. At the fast corner the preloaded step of the settling
 bench arrives as 0.89 V rather than 1 V. The slow corner's centre error comes from channel A
-(975 Hz), whose C3 is sized for the parasitics at tt.
+(986 Hz), whose C3 is sized for the parasitics at tt; channel A's fitted centre moved by about
+1% between runs that differed only in how they started, so read it to that precision.
 The memory figures are the difference of channel B's settled output between a chip whose channel
 A holds +1 V and one whose channel A holds -1 V. It stayed below 1 uV, which is the bench's
 resolution, so the table gives the bound.
