@@ -113,7 +113,8 @@ the reviewers.
      - Leave 0.5 to 1 step of either sign on each channel with the half unit, and run a second
        pass of the opposite polarity; both answers must be right.
      - ``cal_pass`` leaves +0.75 and -0.75 steps in two passes of one run and needs all eight
-       answers right; it runs outside CI (``make cal_pass``), so its rows stay pending
+       answers right; it runs outside CI (``make cal_pass``), so its rows stay pending. All eight
+       were right at tt and slow, seven at fast (see ``doc/notes/cal-pass-fast.md``)
    * - 12
      - With C2A and C2B swapped, A's centre moves to 1.10 kHz and B's to 1.36 kHz, yet the gain
        error at the nominal centres is only 0.08 and 0.13 dB.

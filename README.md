@@ -51,7 +51,7 @@ process corner.
 | stability | worst phase margin, five loops | 60 deg | 69.7 deg | 68.1 deg | 69.4 deg | stab |
 | startup | bias within 2% after a 1 us ramp (1 ms ramp: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | startup |
 | supply_current | average in normal operation, trim loaded | 1.2 mA | 0.416 mA | 0.367 mA | 0.533 mA | idd |
-| cal_sign | right sign of a one-step residual, both polarities | 1 | CAL_TT | | | cal_pass (outside CI) |
+| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8) | 0 (7 of 8) | cal_pass (outside CI) |
 
 INT2's figure is set by a kick of about 1 mV when C3 samples VO one clock before the end of P2;
 the step itself settles in about 0.3 us. At the fast corner the preloaded step of the settling
@@ -61,6 +61,13 @@ bench arrives as 0.89 V rather than 1 V. The slow corner's centre error comes fr
 The memory figures are the difference of channel B's settled output between a chip whose channel
 A holds +1 V and one whose channel A holds -1 V. It stayed below 1 uV, which is the bench's
 resolution, so the table gives the bound.
+
+The `cal_pass` figures come from `signoff sim benches/cal_pass.toml cal_pass --corner C
+--samples 0` in this session, outside CI; its five-sample mismatch run has not been run yet. At the
+fast corner channel A was read up where -0.78 steps were expected: its residual was -8.8 steps and
+the trim +8, and the bench converts V1's ramp into steps with the nominal k3, so a DAC step about
+10% off nominal at that corner is enough to flip a left residual of 0.78 steps. Referring the
+residual to the DAC's own measured step is the next change to the bench.
 
 The comparator's block bench (no row of its own) read all 12 cases right at every corner,
 including the case of a previous channel on a 15-step ramp followed by -2.5 steps; its offset
