@@ -30,7 +30,7 @@ module blume_cosim (
 
     // Take the bench settings from the simulator's arguments
     initial begin
-        // Assert reset at time zero, so that the operating point sees the reset state
+        // Assert reset with an edge at time zero, so that every register takes its reset value
         #0 rst_n = 1'b0;
         if ($value$plusargs("cal_skip=%d", cal_skip)) ;
         if ($value$plusargs("trim_load=%d", trim_load)) ;

@@ -79,7 +79,7 @@ module blume_logic (
         end
     end
 
-    // Decision: the latch fires in the cycle after P1 and its answer is read two cycles later
+    // Decision: the latch fires in the last cycle of P1 and its answer is read three cycles later
     wire decide = decision_frame && (cycle == 5'd17);
 
     // Search: sign first, then magnitude bits from the MSB down
