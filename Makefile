@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/blume.toml
 STEP_RUN := build/signoff/blume.sim.step/spec/step/tt
 
-.PHONY: all rtl step test signoff gmid comparator cal_pass clean
+.PHONY: all rtl step test signoff gmid comparator cal_pass layout clean
 
 all: step
 
@@ -41,6 +41,17 @@ cal_pass: rtl
 	signoff sim benches/cal_pass.toml cal_pass --corner tt
 	signoff sim --out build/signoff/cal_pass_slow benches/cal_pass.toml cal_pass --corner slow
 	signoff sim --out build/signoff/cal_pass_fast benches/cal_pass.toml cal_pass --corner fast
+
+# Draw the integrator core, and its LVS netlist without the estimated wire loads
+layout: build/layout/integrator.gds build/layout/integrator_lvs.sp
+
+build/layout/integrator.gds: layout/integrator.py layout/pcell.py
+	mkdir -p build/layout
+	$(PYTHON) layout/integrator.py
+
+build/layout/integrator_lvs.sp: cells/tgate.sp cells/ota.sp cells/integrator.sp
+	mkdir -p build/layout
+	sed '/^c/d' $^ > $@
 
 clean:
 	rm -rf build
