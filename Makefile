@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/blume.toml
 STEP_RUN := build/signoff/blume.sim.step/spec/step/tt
 
-.PHONY: all rtl step test signoff gmid comparator cal_pass layout clean
+.PHONY: all rtl step test signoff gmid comparator cal_pass layout layout_png clean
 
 all: step
 
@@ -52,6 +52,11 @@ build/layout/integrator.gds: layout/integrator.py layout/pcell.py
 build/layout/integrator_lvs.sp: cells/tgate.sp cells/ota.sp cells/integrator.sp
 	mkdir -p build/layout
 	sed '/^c/d' $^ > $@
+
+# Picture of the drawn core for the documents
+layout_png: build/layout/integrator.gds
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd out=doc/integrator_layout.png -r layout/snapshot.py
 
 clean:
 	rm -rf build

@@ -155,32 +155,33 @@ def build():
 
     # Switches of the four channels and the clamp
     print("layout: making the kit's devices")
-    # Separate the channels' switches by guard stubs, as their plates' stubs run side by side otherwise
-    switches = [tgate("out", "x", "clamp", "clampb", 2, 4), None]
-    for c in CHANNELS:
-        switches.append(tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4))
-        switches.append(tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2))
-        switches.append(tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4))
-        switches.append(None)
+    clamp = tgate("out", "x", "clamp", "clampb", 2, 4)
+    switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4), tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2),
+                    tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4)] for c in CHANNELS}
 
     # Input pair interdigitated as AABBBBAA groups around shared sources, so each side has one centroid
     group_stripes = ["tail", "f1", "tail", "f2", "tail", "f2", "tail", "f1"]
     group_gates = ["x", "x", "vag", "vag", "vag", "vag", "x", "x"]
     pair = Mos("nmosHV", 400, 1.2, 40, group_stripes * 5 + ["tail"], group_gates * 5)
 
-    nmos = [pair and pair[0] for pair in switches] + [
-        mos("nmosHV", 24, 2, "tail", "vbn", "vss", ng=4), pair,
+    # Each channel's switches sit below its capacitor's leads, between guard stubs, so that no plate's
+    # track or stub runs beside or across another channel's
+    def group(c, kind):
+        return [c] + [devices[kind] for devices in switches[c]] + [None]
+
+    nmos = group("a", 0) + [clamp[0]] + group("d", 0) + [
+        mos("nmosHV", 24, 2, "tail", "vbn", "vss", ng=4), pair] + group("c", 0) + [
         mos("nmosHV", 12, 0.5, "m", "vbcn", "s1"), mos("nmosHV", 12, 0.5, "gn", "vbcn", "s2"),
         mos("nmosHV", 24, 4, "s1", "m", "vss", ng=2), mos("nmosHV", 24, 4, "s2", "m", "vss", ng=2),
         mos("nmosHV", 6, 0.5, "gp", "vabn", "gn"), mos("nmosHV", 4, 2, "vabp", "vbn", "vss"),
         mos("nmosHV", 4, 0.5, "vabn", "vabn", "von"), mos("nmosHV", 6.5, 1, "von", "von", "vss"),
-        mos("nmosHV", 26, 1, "out", "gn", "vss", ng=2)]
-    pmos = [pair and pair[1] for pair in switches] + [
+        mos("nmosHV", 26, 1, "out", "gn", "vss", ng=2)] + group("b", 0)
+    pmos = group("a", 1) + [clamp[1]] + group("d", 1) + [
         mos("pmosHV", 60, 2, "f1", "vbp", "vdd", ng=6), mos("pmosHV", 60, 2, "f2", "vbp", "vdd", ng=6),
-        mos("pmosHV", 30, 0.5, "m", "vbcp", "f1", ng=2), mos("pmosHV", 30, 0.5, "gp", "vbcp", "f2", ng=2),
+        mos("pmosHV", 30, 0.5, "m", "vbcp", "f1", ng=2), mos("pmosHV", 30, 0.5, "gp", "vbcp", "f2", ng=2)] + group("c", 1) + [
         mos("pmosHV", 12, 0.5, "gp", "vabp", "gn"), mos("pmosHV", 6, 0.5, "vop", "vop", "vdd"),
         mos("pmosHV", 8, 0.5, "vabp", "vabp", "vop"), mos("pmosHV", 10, 2, "vabn", "vbp", "vdd"),
-        mos("pmosHV", 24, 0.5, "out", "gp", "vdd", ng=2)]
+        mos("pmosHV", 24, 0.5, "out", "gp", "vdd", ng=2)] + group("b", 1)
     resistor = pcell("rppd", w="1u", l="7.5u")
     capacitor = pcell("cmim", w="51.6u", l="51.6u")
     compensation = pcell("cmim", w="58.6u", l="58.6u")
@@ -189,8 +190,10 @@ def build():
     print("layout: placing the devices")
     nmos_y, pmos_y = 3.0, 21.0
     x = 0.0
+    starts = {}
     for device in nmos:
-        if device is None:
+        if device is None or isinstance(device, str):
+            starts.setdefault(device, x)
             guard(x + 0.35, 0.5, 0.5, "m5", "vss")
             x += 1.7
             continue
@@ -211,9 +214,11 @@ def build():
     tie(-1.0, 0.0, row_end, "psd", "vss", "m5")
 
     # Place the PMOS row in one NWell with its tie above
+    # Start each channel's PMOS where its NMOS starts
     x = 0.0
     for device in pmos:
-        if device is None:
+        if device is None or isinstance(device, str):
+            x = max(x, starts[device]) if device else x
             guard(x + 0.35, pmos_y + 18.0, pmos_y - 1.2, "m3", "vdd")
             x += 1.7
             continue
@@ -243,9 +248,8 @@ def build():
         for y in tracks[net]:
             rect("m4", min(xs) - 0.25, y - WIRE / 2, max(xs) + 0.25, y + WIRE / 2)
         for px, py, layer in net_pins:
-            far = max(tracks[net]) + 0.2 if py < min(tracks[net]) else min(tracks[net]) - 0.2
-            rect(layer, px - WIRE / 2, py, px + WIRE / 2, far)
-            for y in tracks[net]:
+            for y in reach(net, py):
+                rect(layer, px - WIRE / 2, py, px + WIRE / 2, y + (0.2 if py < y else -0.2))
                 square("v3" if layer == "m3" else "v4", px, y, 0.19)
                 square(layer, px, y, 0.4)
 
@@ -317,11 +321,11 @@ def capacitors(capacitor, compensation, x0, y0):
         rect(layer, x0 - 4.0, middle_y - half, x0 + 2 * step - gap + 4.0, middle_y + half)
         rect(layer, x0 - 4.0 - half, y0 - 1.5, x0 - 4.0 + half, middle_y + half)
         rect(layer, x0 + 2 * step - gap + 4.0 - half, y0 - 1.5, x0 + 2 * step - gap + 4.0 + half, middle_y + half)
+    # Tie them down to the top vss track, bridging on TopMetal1 to a free place for the lead
     for strip, side in ((x0 - 4.0, -1), (middle_x, -1), (x0 + 2 * step - gap + 4.0, 1)):
         sx = free_x(strip, side)
-        top_via(sx, y0 - 0.5)
         rect("tm1", strip, y0 - 1.35, sx, y0 + 0.35)
-        rect("m5", strip, y0 - 0.85, sx, y0 - 0.15)
+        top_via(sx, y0 - 0.5)
         rect("m5", sx - 0.3, y0 - 3.0, sx + 0.3, y0 - 0.5)
         pin("vss", sx, y0 - 3.0, "m5")
 
@@ -335,9 +339,10 @@ def capacitors(capacitor, compensation, x0, y0):
 
 
 def free_x(x, side=1):
-    """Move a lead from above sideways until no Metal5 stub from the rows below runs there."""
+    """Move a lead from above sideways until no other Metal5 stub or lead runs near it."""
     taken = [px for net_pins in pins.values() for px, _, layer in net_pins if layer == "m5"]
-    while any(abs(x - px) < PITCH for px in taken):
+    # Keep 1 um, since the via pads on leads are 0.7 um wide
+    while any(abs(x - px) < 1.0 for px in taken):
         x += side * PITCH / 2
     return x
 
@@ -354,12 +359,17 @@ def lead(net, x, plate_y, plate):
     pin(net, x, plate_y - 3.0, "m5")
 
 
+def reach(net, y):
+    """Tracks that a stub from y joins: all of its net's from below, the nearest from above."""
+    return tracks[net] if y < min(tracks[net]) else [max(tracks[net])]
+
+
 def check_stubs():
     """Stop when two stubs on one metal would overlap on their way to the channel."""
     spans = []
     for net, net_pins in pins.items():
         for px, py, layer in net_pins:
-            spans.append((layer, px, min([py] + tracks[net]), max([py] + tracks[net]), net))
+            spans.append((layer, px, min([py] + reach(net, py)), max([py] + reach(net, py)), net))
     for i, (layer, px, y0, y1, net) in enumerate(spans):
         for other_layer, ox, oy0, oy1, other in spans[i + 1:]:
             if layer == other_layer and abs(px - ox) < PITCH - 0.05 and y0 < oy1 and oy0 < y1 and net != other:

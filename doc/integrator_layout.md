@@ -1,0 +1,32 @@
+# Integrator core layout
+
+The integrator core (`cells/integrator.sp` with `cells/ota.sp` and `cells/tgate.sp`) is drawn by `layout/integrator.py`. Every device is the kit's own PCell, made one at a time by KLayout (`layout/pcell.py`), then placed and wired with gdstk. Run `make layout` to write `build/layout/integrator.gds` and the LVS netlist `build/layout/integrator_lvs.sp`, and `make layout_png` to redraw the picture below.
+
+![Integrator core](integrator_layout.png)
+
+## Floorplan
+
+The NMOS row sits on a substrate tie at the bottom, and the PMOS row above it shares one NWell with an NWell tie along its top. Above both rows runs a channel of Metal4 tracks, one for each net, and every device terminal reaches its track through a vertical stub (Metal5 from the NMOS row, Metal3 from the PMOS row). The capacitors sit above the channel.
+
+The four 4 pF integrating capacitors form a 2x2 square with A and C on one diagonal and B and D on the other. A cross of Metal5 and TopMetal1 tied to vss runs between them, with strips of both metals outside the lower pair, where the upper pair's leads pass. The two Miller capacitors of the amplifier sit to the right.
+
+Each channel's three switches sit below that channel's leads, between guard stubs of vss and vdd, and each plate's track runs between two vss tracks. The input pair is one 40-finger device interdigitated in groups of AABBBBAA around shared sources, so that both halves have the same centroid. Each matched pair of the mirrors and folding sources (xtop, xcp, xcn, xbot) stands side by side in the same orientation.
+
+## Ports
+
+Every port is labelled on its Metal4 track.
+
+| Ports | Use |
+|---|---|
+| x, out, vag | inverting input, output and non-inverting input of the amplifier |
+| ea, eab, eb, ebb, ec, ecb, ed, edb | early switch gates between x and each capacitor's top plate |
+| la, lab, lb, lbb, lc, lcb, ld, ldb | late switch gates between each bottom plate and out |
+| clamp, clampb, rst, rstb | CDS clamp from out to x, and the reset across every capacitor |
+| vbn, vbp, vbcn, vbcp | bias from the bias cell |
+| vdd, vss | supplies |
+
+## Checks
+
+`signoff/integrator.toml` holds the core's DRC, LVS and the row `core_settle` on the extracted netlist. `signoff extract signoff/integrator.toml integrator` runs LVS alone and writes `build/extracted/integrator.spice` in a few seconds. `python3 layout/coupling.py` prints the extracted capacitance between the plates of every two channels from that netlist.
+
+The bench `benches/core.sp` holds the extracted core with the bias cell, the output pin (500 ohm into 4 pF) and channel D's C3 sampling the output. The clamp, the reset and a 2 pF sampling capacitor on x are switched by the project's drivers behind level shifters. Channel A stays connected, and the sampling capacitor's bottom plate falls from 2.5 V to 0.5 V, which integrates a 1 V step onto CI. `benches/core_post.py` reads the output over 3 us after the switching edge and prints the last exit from the 1 mV band (`settle_us`), the error 1 us after the edge (`err_1us_mv`) and the step itself (`step_v`). It fails when the step is outside 1 V +/- 1%.
