@@ -13,7 +13,9 @@ def value(text):
     if not match:
         raise ValueError(f"not a capacitance: {text}")
     number, unit = match.groups()
-    return float(number) * SUFFIX.get(unit[:1].lower(), 1.0)
+    if unit and unit[0].lower() not in SUFFIX:
+        raise ValueError(f"unknown unit in {text}")
+    return float(number) * (SUFFIX[unit[0].lower()] if unit else 1.0)
 
 
 def plate_capacitances(lines):
@@ -22,7 +24,7 @@ def plate_capacitances(lines):
     found = {}
     for line in lines:
         words = line.split()
-        if not words or not words[0][0] in "cC":
+        if not words or words[0][0] not in "cC":
             continue
         if len(words) < 4:
             raise ValueError(f"capacitor line with too few fields: {line.strip()}")

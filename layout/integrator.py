@@ -1,5 +1,6 @@
 # Integrator core layout
 
+import math
 import os
 import subprocess
 import sys
@@ -62,7 +63,7 @@ def pcell(kind, **params):
     path = f"{PCELLS}/{name}.gds"
     text = ",".join(f"{key}={value}" for key, value in params.items())
     # Reuse a device made by an earlier run, since its name holds every parameter
-    if not os.path.exists(path):
+    if not os.path.exists(path) or os.path.getmtime(path) < os.path.getmtime("layout/pcell.py"):
         subprocess.run(["klayout", "-zz", "-rd", f"name={name}", "-rd", f"pcell={kind}", "-rd", f"params={text}",
                         "-rd", f"out={path}", "-r", "layout/pcell.py"], check=True,
                        env={**os.environ, "KLAYOUT_PATH": f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"})
@@ -84,7 +85,7 @@ def shapes(cell, layer):
 
 # Track of every net in the channel
 tracks = {}
-pins = {}  # net -> list of (x, layer of the stub coming in, y where the stub starts)
+pins = {}  # net -> list of (x, y where its stub starts, metal of the stub)
 
 
 def pin(net, x, y, layer):
@@ -103,14 +104,14 @@ class Mos:
         self.footprint = max(self.width + 0.4, PITCH * len(self.terminals) + 0.1)
 
     def place(self, x, y, stub):
-        """Place at active origin (x + margin, y); stub is the metal that carries terminals up."""
+        """Place the footprint's left edge at x and the active's bottom at y, with terminals up on metal stub."""
         left = x + (self.footprint - self.width) / 2
         top.add(gdstk.Reference(self.cell, (left, y)))
         w = self.finger
         stub_x = {net: x + 0.4 + PITCH * i for i, net in enumerate(self.terminals)}
 
         # Join gates of one net by a poly bar below (first net) or above (second net)
-        polys = [box for box in shapes(self.cell, "poly")]
+        polys = shapes(self.cell, "poly")
         for side, net in enumerate(dict.fromkeys(self.gates)):
             fingers = [polys[i] for i, g in enumerate(self.gates) if g == net]
             sign, edge = (-1, 0.0) if side == 0 else (1, w)
@@ -126,7 +127,7 @@ class Mos:
             pin(net, stub_x[net], gate_y, stub)
 
         # Strap each source or drain net on its own Metal2 bar
-        stripes = [box for box in shapes(self.cell, "m1")]
+        stripes = shapes(self.cell, "m1")
         nets = list(dict.fromkeys(self.stripes))
         for i, net in enumerate(nets):
             bar_y = y + 0.19 + (w - 0.38) * i / max(len(nets) - 1, 1)
@@ -164,7 +165,7 @@ def build():
     group_gates = ["x", "x", "vag", "vag", "vag", "vag", "x", "x"]
     pair = Mos("nmosHV", 400, 1.2, 40, group_stripes * 5 + ["tail"], group_gates * 5)
 
-    # Each channel's switches sit below its capacitor's leads, between guard stubs, so that no plate's
+    # Set each channel's switches below its capacitor's leads, between guard stubs, so that no plate's
     # track or stub runs beside or across another channel's
     def group(c, kind):
         return [c] + [devices[kind] for devices in switches[c]] + [None]
@@ -192,8 +193,9 @@ def build():
     x = 0.0
     starts = {}
     for device in nmos:
+        if isinstance(device, str):
+            starts[device] = x
         if device is None or isinstance(device, str):
-            starts.setdefault(device, x)
             guard(x + 0.35, 0.5, 0.5, "m5", "vss")
             x += 1.7
             continue
@@ -204,7 +206,7 @@ def build():
     # Place the zero-nulling resistors across, so their ends stay apart
     for i, (a, b) in enumerate([("out", "zp"), ("out", "zn")]):
         origin = (x + 9.0 + 11.0 * i, nmos_y + 2.0)
-        top.add(gdstk.Reference(resistor, origin, rotation=1.5707963267948966))
+        top.add(gdstk.Reference(resistor, origin, rotation=math.pi / 2))
         for net, end in ((a, 0.28), (b, -7.78)):
             stack(origin[0] + end, origin[1] + 0.5, "m1", "m5")
             pin(net, origin[0] + end, origin[1] + 0.5, "m5")
@@ -213,12 +215,12 @@ def build():
     # Substrate tie along the NMOS row
     tie(-1.0, 0.0, row_end, "psd", "vss", "m5")
 
-    # Place the PMOS row in one NWell with its tie above
-    # Start each channel's PMOS where its NMOS starts
+    # Place the PMOS row in one NWell with its tie above, each channel's switches above its NMOS
     x = 0.0
     for device in pmos:
+        if isinstance(device, str):
+            x = max(x, starts[device])
         if device is None or isinstance(device, str):
-            x = max(x, starts[device]) if device else x
             guard(x + 0.35, pmos_y + 18.0, pmos_y - 1.2, "m3", "vdd")
             x += 1.7
             continue
@@ -315,14 +317,16 @@ def capacitors(capacitor, compensation, x0, y0):
                 pin(net, lx, y0 - 3.0, "m5")
 
     # Shields: a cross between the four, and strips outside the lower pair, on Metal5 and TopMetal1
+    left, right = x0 - 4.0, x0 + 2 * step - gap + 4.0
     middle_x, middle_y = x0 + size + gap / 2, y0 + size + gap / 2
-    for layer, half in (("m5", 1.0), ("tm1", 1.0)):
-        rect(layer, middle_x - half, y0 - 1.5, middle_x + half, y0 + 2 * step)
-        rect(layer, x0 - 4.0, middle_y - half, x0 + 2 * step - gap + 4.0, middle_y + half)
-        rect(layer, x0 - 4.0 - half, y0 - 1.5, x0 - 4.0 + half, middle_y + half)
-        rect(layer, x0 + 2 * step - gap + 4.0 - half, y0 - 1.5, x0 + 2 * step - gap + 4.0 + half, middle_y + half)
+    for layer in ("m5", "tm1"):
+        rect(layer, middle_x - 1.0, y0 - 1.5, middle_x + 1.0, y0 + 2 * step)
+        rect(layer, left, middle_y - 1.0, right, middle_y + 1.0)
+        for strip in (left, right):
+            rect(layer, strip - 1.0, y0 - 1.5, strip + 1.0, middle_y + 1.0)
+
     # Tie them down to the top vss track, bridging on TopMetal1 to a free place for the lead
-    for strip, side in ((x0 - 4.0, -1), (middle_x, -1), (x0 + 2 * step - gap + 4.0, 1)):
+    for strip, side in ((left, -1), (middle_x, -1), (right, 1)):
         sx = free_x(strip, side)
         rect("tm1", strip, y0 - 1.35, sx, y0 + 0.35)
         top_via(sx, y0 - 0.5)

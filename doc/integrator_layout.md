@@ -30,3 +30,17 @@ Every port is labelled on its Metal4 track.
 `signoff/integrator.toml` holds the core's DRC, LVS and the row `core_settle` on the extracted netlist. `signoff extract signoff/integrator.toml integrator` runs LVS alone and writes `build/extracted/integrator.spice` in a few seconds. `python3 layout/coupling.py` prints the extracted capacitance between the plates of every two channels from that netlist.
 
 The bench `benches/core.sp` holds the extracted core with the bias cell, the output pin (500 ohm into 4 pF) and channel D's C3 sampling the output. The clamp, the reset and a 2 pF sampling capacitor on x are switched by the project's drivers behind level shifters. Channel A stays connected, and the sampling capacitor's bottom plate falls from 2.5 V to 0.5 V, which integrates a 1 V step onto CI. `benches/core_post.py` reads the output over 3 us after the switching edge and prints the last exit from the 1 mV band (`settle_us`), the error 1 us after the edge (`err_1us_mv`) and the step itself (`step_v`). It fails when the step is outside 1 V +/- 1%.
+
+## Results
+
+The figures below come from `signoff run signoff/integrator.toml` on the extracted core (Magic, capacitance only).
+
+| Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
+|---|---|---|---|
+| DRC (kit's KLayout deck, density and antennas not run) | 0 errors | | |
+| LVS (Magic and netgen) | match | | |
+| `core.settle_us`, limit 1 us | 0.328 | 0.428 | 0.251 |
+| `core.err_1us_mv` | 0.019 | 0.017 | 0.016 |
+| `core.step_v` | 0.998 | 0.999 | 0.997 |
+
+The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 22 to 28 fF between its own two plates beside the cap_cmim device. No mismatch run and no crossing of corners was simulated on the core.
