@@ -1,5 +1,7 @@
 Comparator block bench
 
+.include $ROOT/cells/sense.sp
+
 .param vag0 = 1.5
 .param tc = 62.5n
 .param tslot = 2u
@@ -20,9 +22,11 @@ Comparator block bench
 .param move_a2 = -0.254m move_b2 = 0.473m move_c2 = -1.232m move_d2 = 2.155m
 .param move_a3 = 3.816m move_b3 = -1.182m move_c3 = -18.48m move_d3 = 2.155m
 
-* Supply the block and the analog ground
+* Supply the block, its logic output and the analog ground
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
+vddd vddd 0 {vddd}
+vhalf half 0 {vddd/2}
 vag_source vag_source 0 {vag0}
 rag vag_source vag 50
 cag vag 0 100n
@@ -56,70 +60,75 @@ vv1 v1_source vag PWL(
 rv1 v1_source v1 1k
 cv1 v1 0 60p
 
-* Select each channel in P1 of every frame
+* Calibrate throughout: V1 and the twin reach the comparator through the chip's own gates
+vcal cal 0 {vdd}
+vcalb calb 0 0
+
+* Select each channel in P1 of every frame, on the late tap of P1
 * Every switch is closed before t0, so that the operating point finds a path to every plate.
-* The reset opens first, each read switch one driver delay later and each select one more
-* driver delay later. The held node then keeps most of the read switch's charge, and the
-* select's charge never reaches it.
-vsel_a sel_a sel_ia PULSE(0 {vdd} {t0} 1n 1n {15*tc+2*tdrive-1n} {tframe})
+vsel_a sel_a sel_ia PULSE(0 {vdd} {t0+tdrive} 1n 1n {15*tc-1n} {tframe})
 vsel_ia sel_ia 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vsel_b sel_b sel_ib PULSE(0 {vdd} {t0+tslot} 1n 1n {15*tc+2*tdrive-1n} {tframe})
+vsel_b sel_b sel_ib PULSE(0 {vdd} {t0+tslot+tdrive} 1n 1n {15*tc-1n} {tframe})
 vsel_ib sel_ib 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vsel_c sel_c sel_ic PULSE(0 {vdd} {t0+2*tslot} 1n 1n {15*tc+2*tdrive-1n} {tframe})
+vsel_c sel_c sel_ic PULSE(0 {vdd} {t0+2*tslot+tdrive} 1n 1n {15*tc-1n} {tframe})
 vsel_ic sel_ic 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vsel_d sel_d sel_id PULSE(0 {vdd} {t0+3*tslot} 1n 1n {15*tc+2*tdrive-1n} {tframe})
+vsel_d sel_d sel_id PULSE(0 {vdd} {t0+3*tslot+tdrive} 1n 1n {15*tc-1n} {tframe})
 vsel_id sel_id 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
 
-* Read each channel in P1 of the auto-zero frame and in cycles 8 to 14 of the decision frame
-vrd_za rd_a rd_da PULSE(0 {vdd} {t0} 1n 1n {15*tc+tdrive-1n} {tpass})
-vrd_da rd_da rd_ia PULSE(0 {vdd} {t0+tframe+8*tc} 1n 1n {7*tc+tdrive-1n} {tpass})
+* Read each channel in clocks 0 to 13 of the auto-zero frame and 7 to 13 of the decision frame
+* Each read ends one clock before P1 does. The read, reset and latch controls come straight from
+* level shifters in the chip, so their edges share the clock instants here.
+vrd_za rd_a rd_da PULSE(0 {vdd} {t0} 1n 1n {14*tc-1n} {tpass})
+vrd_da rd_da rd_ia PULSE(0 {vdd} {t0+tframe+7*tc} 1n 1n {7*tc-1n} {tpass})
 vrd_ia rd_ia 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vrd_zb rd_b rd_db PULSE(0 {vdd} {t0+tslot} 1n 1n {15*tc+tdrive-1n} {tpass})
-vrd_db rd_db rd_ib PULSE(0 {vdd} {t0+tframe+tslot+8*tc} 1n 1n {7*tc+tdrive-1n} {tpass})
+vrd_zb rd_b rd_db PULSE(0 {vdd} {t0+tslot} 1n 1n {14*tc-1n} {tpass})
+vrd_db rd_db rd_ib PULSE(0 {vdd} {t0+tframe+tslot+7*tc} 1n 1n {7*tc-1n} {tpass})
 vrd_ib rd_ib 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vrd_zc rd_c rd_dc PULSE(0 {vdd} {t0+2*tslot} 1n 1n {15*tc+tdrive-1n} {tpass})
-vrd_dc rd_dc rd_ic PULSE(0 {vdd} {t0+tframe+2*tslot+8*tc} 1n 1n {7*tc+tdrive-1n} {tpass})
+vrd_zc rd_c rd_dc PULSE(0 {vdd} {t0+2*tslot} 1n 1n {14*tc-1n} {tpass})
+vrd_dc rd_dc rd_ic PULSE(0 {vdd} {t0+tframe+2*tslot+7*tc} 1n 1n {7*tc-1n} {tpass})
 vrd_ic rd_ic 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
-vrd_zd rd_d rd_dd PULSE(0 {vdd} {t0+3*tslot} 1n 1n {15*tc+tdrive-1n} {tpass})
-vrd_dd rd_dd rd_id PULSE(0 {vdd} {t0+tframe+3*tslot+8*tc} 1n 1n {7*tc+tdrive-1n} {tpass})
+vrd_zd rd_d rd_dd PULSE(0 {vdd} {t0+3*tslot} 1n 1n {14*tc-1n} {tpass})
+vrd_dd rd_dd rd_id PULSE(0 {vdd} {t0+tframe+3*tslot+7*tc} 1n 1n {7*tc-1n} {tpass})
 vrd_id rd_id 0 PULSE({vdd} 0 {t0-50n} 1n 1n 1 2)
 
-* Release the preamp reset in cycle 15, and in cycles 7 to 14 of the decision frame
+* Release the preamp reset in clock 15 of every slot, in clock 13 of the auto-zero frame and in
+* clocks 6 to 13 of the decision frame
 vdecision decision 0 PULSE(0 1 {t0+tframe} 1n 1n {tframe-1n} {tpass})
-vcycle_15 cycle_15 0 PULSE(0 1 {t0+15*tc} 1n 1n {tc-1n} {tslot})
-vread read 0 PULSE(0 1 {t0+7*tc} 1n 1n {8*tc} {tslot})
-bprst prst 0 v = {vdd}*(1 - max(v(cycle_15), v(read)*v(decision)))
+vclock_13 clock_13 0 PULSE(0 1 {t0+13*tc} 1n 1n {tc-1n} {tslot})
+vclock_15 clock_15 0 PULSE(0 1 {t0+15*tc} 1n 1n {tc-1n} {tslot})
+vread read 0 PULSE(0 1 {t0+6*tc} 1n 1n {8*tc-1n} {tslot})
+bprst prst 0 v = {vdd}*(1 - max(v(clock_15), max(v(clock_13)*(1 - v(decision)), v(read)*v(decision))))
 
-* Fire the latch in cycle 14 of the decision frame
-vcycle_14 cycle_14 0 PULSE(0 1 {t0+14*tc} 1n 1n {tc-1n} {tslot})
-blatch latch 0 v = {vdd}*v(cycle_14)*v(decision)
+* Fire the latch in clock 13 of the decision frame
+blatch latch 0 v = {vdd}*v(clock_13)*v(decision)
 
-* Compare, with a level shifter input as the load
-xdut v1 vag sel_a sel_b sel_c sel_d rd_a rd_b rd_c rd_d prst latch out vdd 0 vbn vbp vbcn vbcp comparator
-cout out 0 10f
+* Compare through the chip's sense path, with a logic input as the load
+xdut v1 vag sel_a sel_b sel_c sel_d rd_a rd_b rd_c rd_d prst latch cmp cal calb
++ vbn vbp vbcn vbcp vddd vdd 0 sense
+ccmp cmp 0 10f
 
 .control
-save v(out) v(xdut.inp) v(xdut.inn) v(xdut.lp) v(xdut.ln) i(vdd)
+save v(cmp) v(half) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.lp) v(xdut.xcmp.ln) i(vdd)
 tran 1n 49u 0 5n
-linearize v(out) v(xdut.inp) v(xdut.inn) v(xdut.lp) v(xdut.ln) i(vdd)
+linearize v(cmp) v(half) v(xdut.xcmp.inp) v(xdut.xcmp.inn) v(xdut.xcmp.lp) v(xdut.xcmp.ln) i(vdd)
 
-* Check each decision
+* Check each decision at the chip's logic output
 compose expected values 1 0 1 0 0 1 0 1 1 0 0 1
 compose move values (0.254e-3) (-0.473e-3) (1.232e-3) (-2.155e-3) (-0.254e-3) (0.473e-3) (-1.232e-3) (2.155e-3) (3.816e-3) (-1.182e-3) (-18.48e-3) (2.155e-3)
-let vin = v(xdut.inp) - v(xdut.inn)
-let vlatch = v(xdut.lp) - v(xdut.ln)
+let vin = v(xdut.xcmp.inp) - v(xdut.xcmp.inn)
+let vlatch = v(xdut.xcmp.lp) - v(xdut.xcmp.ln)
 let latched = vector(12)
 let right = 0
 let n = 0
 while n < 12
   let pass = floor(n/4)
   let slot = n - 4*pass
-  let t_latch = 1u + 16u*pass + 8u + 2u*slot + 14*62.5n
+  let t_latch = 1u + 16u*pass + 8u + 2u*slot + 13*62.5n
   let before = floor(t_latch/1n) - 2
   let after = floor(t_latch/1n) + 50
   let vin_uv = 1e6*vin[before]
   let latched[n] = vlatch[before]
-  let decided = v(out)[after] gt 1.5
+  let decided = v(cmp)[after] gt v(half)[after]
   let right = right + (decided eq expected[n])
   let move_uv = 1e6*move[n]
   let pass_number = pass + 1
