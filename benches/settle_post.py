@@ -14,6 +14,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise settling.SettlingError("SIGNOFF_DIR is not set")
+    print("checking the operating point", flush=True)
+    settling.check_operating_point(Path(folder) / "run.log")
     path = Path(folder) / "settle_waves.txt"
     print(f"reading {path}", flush=True)
     results, levels, memory = settling.measure(path)

@@ -212,3 +212,26 @@ def test_file_with_other_columns_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(settling.SettlingError, match="columns"):
         settling.measure(path)
+
+
+def test_operating_point_that_converged_passes(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+                    "Initial Transient Solution\n")
+    settling.check_operating_point(path)
+
+
+def test_transient_op_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                    "Note: Transient op finished successfully\n\nInitial Transient Solution\n")
+    with pytest.raises(settling.SettlingError, match="transient op"):
+        settling.check_operating_point(path)
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    with pytest.raises(settling.SettlingError, match="no simulator log"):
+        settling.check_operating_point(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(settling.SettlingError, match="no operating point"):
+        settling.check_operating_point(tmp_path / "run.log")

@@ -68,6 +68,22 @@ def read_waves(path, names=COLUMNS):
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
 
 
+def check_operating_point(path):
+    """Fail a run whose operating point fell back to a transient start.
+
+    ngspice then ramps the sources instead of solving, so preloads and board references start
+    away from their set values; at the fast corner that once turned a 1 V step into 0.89 V.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SettlingError(f"no simulator log {path}")
+    text = path.read_text(errors="replace")
+    if "Initial Transient Solution" not in text:
+        raise SettlingError(f"simulator log {path} shows no operating point")
+    if "Transient op started" in text:
+        raise SettlingError(f"the operating point failed and ngspice started from a transient op; see {path}")
+
+
 def crossing(time, wave, level, rising, after=0.0):
     """Time of the first crossing of a level in the given direction after an instant."""
     above = wave > level
