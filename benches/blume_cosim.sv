@@ -6,16 +6,16 @@ module blume_cosim (
     input  logic        cmp,
     output logic        cal_done,
     output logic        cal,
-    output logic        reset_ci,
-    output logic        clamp1,
-    output logic        clamp2,
+    output logic        reset_n,
+    output logic        clamp1_n,
+    output logic        clamp2_n,
     output logic [3:0]  p1,
     output logic [3:0]  p2,
     output logic [3:0]  slot,
     output logic [3:0]  rd,
-    output logic        prst,
+    output logic        prst_n,
     output logic        latch,
-    output logic [19:0] dac
+    output logic [4:0]  dac
 );
 
     logic        rst_n = 1'b1;
@@ -52,9 +52,9 @@ module blume_cosim (
     blume_logic logic_core (
         .clk(clk), .rst_n(rst_n), .cmp(cmp), .cal_skip(cal_skip),
         .trim_load(trim_load), .trim_in(trim_in),
-        .cal_done(cal_done), .cal(cal), .reset_ci(reset_ci),
-        .clamp1(clamp1), .clamp2(clamp2), .p1(p1), .p2(p2), .slot(slot),
-        .rd(rd), .prst(prst), .latch(latch), .dac(dac), .trim(trim)
+        .cal_done(cal_done), .cal(cal), .reset_n(reset_n),
+        .clamp1_n(clamp1_n), .clamp2_n(clamp2_n), .p1(p1), .p2(p2), .slot(slot),
+        .rd(rd), .prst_n(prst_n), .latch(latch), .dac(dac), .trim(trim)
     );
 
 endmodule

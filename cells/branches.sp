@@ -1,10 +1,8 @@
-* Switched-capacitor branches: input mux, C1, C2, C3 flip holds, C4
+* Switched-capacitor branches into INT2: input mux, C1, C2, C4
 
-.subckt branches vin_a vin_b vin_c vin_d vag v1 vo x1 x2
+.subckt branches vin_a vin_b vin_c vin_d vag v1 vos x2
 + p1a p1ab p1b p1bb p1c p1cb p1d p1db p2a p2ab p2b p2bb
-+ p2c p2cb p2d p2db sa sab sb sbb sc scb sd sdb
-+ sla slab slb slbb slc slcb sld sldb
-+ any2 any2b any1 any1b cal calb
++ p2c p2cb p2d p2db any2 any2b any1 any1b cal calb
 + vdd vss
 
 * Input mux
@@ -27,11 +25,6 @@ xv1n v1s v1 calb cal vdd vss tgate wn=2u wp=4u
 xv1c v1s vag cal calb vdd vss tgate wn=1u wp=2u
 cwv1s v1s vss 2f
 
-* C3 and C4 sources: VO in normal operation, VAG in calibration
-xvon vos vo calb cal vdd vss tgate wn=2u wp=4u
-xvoc vos vag cal calb vdd vss tgate wn=1u wp=2u
-cwvos vos vss 2f
-
 * Channel A
 * C2A samples V1 against the clamped X2 in P1 and dumps into INT2 in P2
 xc2a c2ta c2ba cap_cmim w=14.78u l=14.78u
@@ -43,18 +36,6 @@ xs2ya c2ta x2 p2a p2ab vdd vss tgate wn=1u wp=2u
 cb2a c2ba vss 3.3f
 cw2ta c2ta vss 2f
 cw2ba c2ba vss 2f
-* C3A holds VO for a frame, then its top plate flips onto X1: the inverting branch.
-* Each C3 is 10 fF under k3 x CI, which its top-plate switches and wiring add (step fit at tt)
-xc3a c3ta c3ba cap_cmim w=8.78u l=8.78u
-* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
-xs3oa c3ta c3ma p2a p2ab vdd vss tgate wn=1u wp=2u
-xs3sa c3ma vos sla slab vdd vss tgate wn=1u wp=2u
-cw3ma c3ma vss 2f
-xs3xa c3ta x1 p1a p1ab vdd vss tgate wn=1u wp=2u
-xs3ga c3ba vag sa sab vdd vss tgate wn=1u wp=2u
-cb3a c3ba vss 1.3f
-cw3ta c3ta vss 2f
-cw3ba c3ba vss 2f
 
 * Channel B
 * C2B samples V1 against the clamped X2 in P1 and dumps into INT2 in P2
@@ -67,17 +48,6 @@ xs2yb c2tb x2 p2b p2bb vdd vss tgate wn=1u wp=2u
 cb2b c2bb vss 4.0f
 cw2tb c2tb vss 2f
 cw2bb c2bb vss 2f
-* C3B holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3b c3tb c3bb cap_cmim w=12.25u l=12.25u
-* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
-xs3ob c3tb c3mb p2b p2bb vdd vss tgate wn=1u wp=2u
-xs3sb c3mb vos slb slbb vdd vss tgate wn=1u wp=2u
-cw3mb c3mb vss 2f
-xs3xb c3tb x1 p1b p1bb vdd vss tgate wn=1u wp=2u
-xs3gb c3bb vag sb sbb vdd vss tgate wn=1u wp=2u
-cb3b c3bb vss 2.4f
-cw3tb c3tb vss 2f
-cw3bb c3bb vss 2f
 
 * Channel C
 * C2C samples V1 against the clamped X2 in P1 and dumps into INT2 in P2
@@ -90,17 +60,6 @@ xs2yc c2tc x2 p2c p2cb vdd vss tgate wn=1u wp=2u
 cb2c c2bc vss 8.3f
 cw2tc c2tc vss 2f
 cw2bc c2bc vss 2f
-* C3C holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3c c3tc c3bc cap_cmim w=20.05u l=20.05u
-* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
-xs3oc c3tc c3mc p2c p2cb vdd vss tgate wn=1u wp=2u
-xs3sc c3mc vos slc slcb vdd vss tgate wn=1u wp=2u
-cw3mc c3mc vss 2f
-xs3xc c3tc x1 p1c p1cb vdd vss tgate wn=1u wp=2u
-xs3gc c3bc vag sc scb vdd vss tgate wn=1u wp=2u
-cb3c c3bc vss 6.2f
-cw3tc c3tc vss 2f
-cw3bc c3bc vss 2f
 
 * Channel D
 * C2D samples V1 against the clamped X2 in P1 and dumps into INT2 in P2
@@ -113,17 +72,6 @@ xs2yd c2td x2 p2d p2db vdd vss tgate wn=1u wp=2u
 cb2d c2bd vss 13.9f
 cw2td c2td vss 2f
 cw2bd c2bd vss 2f
-* C3D holds VO for a frame, then its top plate flips onto X1: the inverting branch
-xc3d c3td c3bd cap_cmim w=26.63u l=26.63u
-* Top plate leaves VO on the slot's late edge, one clock before INT2 leaves feedback
-xs3od c3td c3md p2d p2db vdd vss tgate wn=1u wp=2u
-xs3sd c3md vos sld sldb vdd vss tgate wn=1u wp=2u
-cw3md c3md vss 2f
-xs3xd c3td x1 p1d p1db vdd vss tgate wn=1u wp=2u
-xs3gd c3bd vag sd sdb vdd vss tgate wn=1u wp=2u
-cb3d c3bd vss 10.8f
-cw3td c3td vss 2f
-cw3bd c3bd vss 2f
 
 * C4 damping, discharged in P1 and across VO to X2 in P2
 xc4 x2 c4a cap_cmim w=14.39u l=14.39u

@@ -15,38 +15,22 @@ xsva ya out la lab vdd vss tgate wn=2u wp=4u
 xrsa xa ya rst rstb vdd vss tgate wn=1u wp=2u
 * 4 pF of cap_cmim: every channel alike, and kT/C within the noise budget of channel D
 xcia xa ya cap_cmim w=51.6u l=51.6u
-cba ya vss 40f
-cwxa xa vss 2f
-cwya ya vss 2f
 
 * Channel B
 xsxb x xb eb ebb vdd vss tgate wn=2u wp=4u
 xsvb yb out lb lbb vdd vss tgate wn=2u wp=4u
 xrsb xb yb rst rstb vdd vss tgate wn=1u wp=2u
 xcib xb yb cap_cmim w=51.6u l=51.6u
-cbb yb vss 40f
-cwxb xb vss 2f
-cwyb yb vss 2f
 
 * Channel C
 xsxc x xc ec ecb vdd vss tgate wn=2u wp=4u
 xsvc yc out lc lcb vdd vss tgate wn=2u wp=4u
 xrsc xc yc rst rstb vdd vss tgate wn=1u wp=2u
 xcic xc yc cap_cmim w=51.6u l=51.6u
-cbc yc vss 40f
-cwxc xc vss 2f
-cwyc yc vss 2f
 
 * Channel D
 xsxd x xd ed edb vdd vss tgate wn=2u wp=4u
 xsvd yd out ld ldb vdd vss tgate wn=2u wp=4u
 xrsd xd yd rst rstb vdd vss tgate wn=1u wp=2u
 xcid xd yd cap_cmim w=51.6u l=51.6u
-cbd yd vss 40f
-cwxd xd vss 2f
-cwyd yd vss 2f
-
-* Wire loads
-cwx x vss 5f
-cwo out vss 5f
 .ends integrator

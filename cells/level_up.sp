@@ -1,6 +1,6 @@
 * Level shifter, 1.2 V to 3.3 V
 
-.subckt level_up in out vddd vdd vss
+.subckt level_up in out outb vddd vdd vss
 * Input inverter on the logic supply
 xni inb in vss vss sg13_hv_nmos w=1u l=0.45u
 xpi inb in vddd vddd sg13_hv_pmos w=2u l=0.4u

@@ -42,12 +42,5 @@ xrzp  out  zp   vss  rppd w=1u l=7.5u                    $ zero nulling, about 2
 xccp  gp   zp   cap_cmim w=58.6u l=58.6u                $ 5.15 pF, UGB 9 MHz at light load
 xrzn  out  zn   vss  rppd w=1u l=7.5u                    $ zero nulling, about 2 kohm
 xccn  gn   zn   cap_cmim w=58.6u l=58.6u                $ 5.15 pF, UGB 9 MHz at light load
-cbzp  zp   vss  52f
-cbzn  zn   vss  52f
-
-* Wire loads
-cwgp  gp   vss  5f
-cwgn  gn   vss  5f
-cwo   out  vss  5f
 
 .ends ota

@@ -9,16 +9,16 @@ module blume_logic (
     input  logic [23:0] trim_in,
     output logic        cal_done,
     output logic        cal,
-    output logic        reset_ci,
-    output logic        clamp1,
-    output logic        clamp2,
+    output logic        reset_n,
+    output logic        clamp1_n,
+    output logic        clamp2_n,
     output logic [3:0]  p1,
     output logic [3:0]  p2,
     output logic [3:0]  slot,
     output logic [3:0]  rd,
-    output logic        prst,
+    output logic        prst_n,
     output logic        latch,
-    output logic [19:0] dac,
+    output logic [4:0]  dac,
     output logic [23:0] trim
 );
 
@@ -79,8 +79,8 @@ module blume_logic (
         end
     end
 
-    // Decision: the latch fires in the last cycle of P1 and its answer is read three cycles later
-    wire decide = decision_frame && (cycle == 5'd17);
+    // Decision: the latch fires two cycles before the end of P1 and its answer is read three cycles later
+    wire decide = decision_frame && (cycle == 5'd16);
 
     // Search: sign first, then magnitude bits from the MSB down
     integer ch;
@@ -112,54 +112,59 @@ module blume_logic (
     wire in_p1    = (cycle <= 5'd14);
     wire in_p2    = (cycle >= 5'd16) && (cycle <= 5'd30);
     wire dac_step = (cycle <= 5'd15);
-    wire read_window = (cycle >= 5'd8) && (cycle <= 5'd14);
+
+    // End every read a clock before INT1's channel switches open, so that the amplifier
+    // absorbs the read switch's kick while the channel's capacitor is still in its loop
+    wire az_window   = (cycle <= 5'd13);
+    wire read_window = (cycle >= 5'd7) && (cycle <= 5'd13);
 
     // Sampling edges lead the integrators' own edges by one clock, so that each sample is
     // taken while the amplifier that drives it is still in feedback
     wire in_clamp2 = (cycle <= 5'd13);
     wire in_slot   = (cycle <= 5'd29);
 
-    // Register every output so that no glitch reaches a level shifter
-    integer i, k;
+    // Register every output so that no glitch reaches a level shifter.
+    // Every output is low in reset, and all-low is the safe state of the analog core: both
+    // integrators reset and clamped, DAC tops and comparator inputs at VAG.
+    integer i;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal      <= 1'b0;
             cal_done <= 1'b0;
-            // Both amplifiers clamped to unity gain in reset, so that every node has a defined level
-            reset_ci <= 1'b1;
-            clamp1   <= 1'b1;
-            clamp2   <= 1'b1;
+            reset_n  <= 1'b0;
+            clamp1_n <= 1'b0;
+            clamp2_n <= 1'b0;
             p1       <= '0;
             p2       <= '0;
             slot     <= '0;
             rd       <= '0;
-            prst     <= 1'b1;
+            prst_n   <= 1'b0;
             latch    <= 1'b0;
             dac      <= '0;
         end else begin
             cal      <= (state == SEARCH);
             cal_done <= (state == RUN);
-            reset_ci <= (state == SYNC) || (state == CLEAR);
-            clamp1   <= in_p2;
-            clamp2   <= in_clamp2;
+            reset_n  <= (state == SEARCH) || (state == RUN);
+            clamp1_n <= !in_p2;
+            clamp2_n <= !in_clamp2;
             for (i = 0; i < 4; i = i + 1) begin
                 p1[i]   <= in_p1   && (slot_index == i);
                 p2[i]   <= in_p2   && (slot_index == i);
                 slot[i] <= in_slot && (slot_index == i);
                 rd[i]   <= (state == SEARCH) && (slot_index == i)
-                           && ((pass_frame == 4'd0 && in_p1) || (decision_frame && read_window));
+                           && ((pass_frame == 4'd0 && az_window) || (decision_frame && read_window));
             end
-            // Preamp inputs held in reset but for the read window and the cycle after each P1.
-            // In the auto-zero frame the reset opens one clock before rd and sel, which makes it
-            // the sampling instant.
-            prst  <= !((cycle == 5'd15)
-                       || (state == SEARCH && pass_frame == 4'd0 && cycle == 5'd14)
-                       || (decision_frame && cycle >= 5'd7 && cycle <= 5'd14));
-            latch <= decision_frame && (cycle == 5'd14);
-            // DAC bottom plates: a selected cap steps away from its rest level during P1
-            for (i = 0; i < 4; i = i + 1)
-                for (k = 0; k < 5; k = k + 1)
-                    dac[5*i + k] <= code[i][k] && ((dac_step && (slot_index == i)) ^ code[i][5]);
+            // Release the preamp inputs only in calibration: for the read window and the cycle
+            // after each P1. In the auto-zero frame the release comes one clock before rd opens,
+            // which makes it the sampling instant.
+            prst_n <= (state == SEARCH)
+                      && ((cycle == 5'd15)
+                          || (pass_frame == 4'd0 && cycle == 5'd13)
+                          || (decision_frame && cycle >= 5'd6 && cycle <= 5'd13));
+            latch  <= decision_frame && (cycle == 5'd13);
+            // Drive the shared DAC bus with the current slot's code: a selected cap steps away
+            // from its rest level during P1
+            dac <= code[slot_index][4:0] & {5{dac_step ^ code[slot_index][5]}};
         end
     end
 
