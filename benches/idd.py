@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import wholechip as wc
 
@@ -28,7 +28,7 @@ def main():
     vddd = float(env["SIGNOFF_VDDD"])
     path = folder / "idd.sp"
     path.write_text(deck(env))
-    wc.run_ngspice(path, folder / "idd.log")
+    attempts = wc.run_ngspice(path)
     time, waves = wc.read_wrdata(folder / "idd_waves.txt", ["idd", "done"])
 
     # Average over the first whole frame after the calibration-done flag
@@ -43,6 +43,7 @@ def main():
     current = -np.interp(grid, time, waves["idd"])
     print(f"normal operation from {start * 1e6:.2f} us", flush=True)
     print(f"idd_ma = {1e3 * np.mean(current):.4f}")
+    print(f"attempts = {attempts}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 Blume integrator settling and memory across the clamp
 
-.include $ROOT/cells/integrator.sp
 .include $ROOT/cells/branches.sp
 .include $ROOT/cells/flip_hold.sp
 .include $ROOT/cells/trim_dac.sp

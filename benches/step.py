@@ -5,7 +5,7 @@ import csv
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import demux
 import hz_fit
@@ -38,7 +38,7 @@ def main():
         path = folder / f"step_{name}.sp"
         path.write_text(deck(env, step_v, f"step_{name}.txt"))
         runs[name] = path
-    wc.run_ngspice_parallel(list(runs.values()))
+    attempts = wc.run_ngspice_parallel(list(runs.values()))
 
     names = ["out"] + [f"p2e_{c}" for c in wc.CHANNELS]
     samples = {}
@@ -56,12 +56,16 @@ def main():
                 writer.writerow([c, n - 2, f"{rise:.7f}", f"{fall:.7f}"])
 
     difference = {c: samples["rise"][c] - samples["fall"][c] for c in wc.CHANNELS}
-    per_channel = hz_fit.judge_samples(difference, 2 * STEP_V)
+    common = {c: (samples["rise"][c] + samples["fall"][c]) / 2 - wc.VAG for c in wc.CHANNELS}
+    per_channel = hz_fit.judge_samples(difference, 2 * STEP_V, common)
     for c, figures in per_channel.items():
         print(f"channel {c}: gain error {figures['gain_err_db']:.3f} dB, centre {figures['f0_hz']:.0f} Hz, "
-              f"bandwidth {figures['bw_hz']:.0f} Hz", flush=True)
+              f"bandwidth {figures['bw_hz']:.0f} Hz, output offset at zero trim {figures['offset_mv']:+.2f} mV",
+              flush=True)
+        print(f"offset_{c}_mv = {figures['offset_mv']:.4f}")
     for key, value in hz_fit.worst(per_channel).items():
         print(f"{key} = {value:.4f}")
+    print(f"attempts = {attempts}")
 
 if __name__ == "__main__":
     try:

@@ -8,8 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = "abcd"
 VAG = 1.5
-VTRP = 1.5125
-VTRN = 1.4875
 
 # Gear and KLU for speed. At reltol=1e-4 with 50 ns steps the level shifters stop the run with
 # "timestep too small" at their edges, and so did reltol=1e-3 alone at reset release; a gmin of
@@ -18,21 +16,8 @@ VTRN = 1.4875
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100 klu"
 
 # Levels above the leaf cells, included by path
-HIERARCHY = ["integrator", "branches", "trim_dac", "blume"]
-
-# Logic outputs in the order of blume_cosim's ports
-LOGIC_OUTPUTS = (["cal_done", "cal", "reset_ci", "clamp1", "clamp2"]
-                 + [f"p1_{c}" for c in reversed(CHANNELS)]
-                 + [f"p2_{c}" for c in reversed(CHANNELS)]
-                 + [f"slot_{c}" for c in reversed(CHANNELS)]
-                 + [f"rd_{c}" for c in reversed(CHANNELS)]
-                 + ["prst", "latch"]
-                 + [f"dac_{c}{k}" for c in reversed(CHANNELS) for k in reversed(range(5))])
-
-BUS = (["cal", "reset_ci", "clamp1", "clamp2"]
-       + [f"p1_{c}" for c in CHANNELS] + [f"p2_{c}" for c in CHANNELS]
-       + [f"slot_{c}" for c in CHANNELS] + [f"rd_{c}" for c in CHANNELS]
-       + ["prst", "latch"] + [f"dac_{c}{k}" for c in CHANNELS for k in range(5)])
+HIERARCHY = ["branches", "flip_hold", "trim_dac", "trim_bus", "controls", "sense", "blume",
+             "blume_int1"]
 
 
 class BenchError(RuntimeError):
@@ -89,58 +74,12 @@ def signed_code(steps, half=False):
     return (sign << 5) | (int(half) << 4) | magnitude
 
 
-def logic_lines(plusargs):
+def logic_model(plusargs):
     args = " ".join(f'"{a}"' for a in [str(vvp_path())] + plusargs)
-    outputs = " ".join(f"d_{n}" for n in LOGIC_OUTPUTS)
-    bridged = [n for n in LOGIC_OUTPUTS if n != "cal_done"]
-    return "\n".join([
-        "* Logic in Icarus through d_cosim",
-        f".model logic_core d_cosim simulation=\"ivlng\" sim_args=[{args}]",
-        "* Logic output edges of 1 ns: with 0.3 ns edges into all level shifters at once the solver",
-        "* stopped with \"timestep too small\" at slot boundaries.",
-        ".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
-        ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}",
-        "* The bench clock is an XSPICE digital oscillator. A clock made inside Icarus left the",
-        "* analog solver behind the logic's time and stopped the run with \"timestep too small\",",
-        "* and an analog pulse source doubled the run time with its breakpoints.",
-        "aclk 0 d_clk clock_16m",
-        ".model clock_16m d_osc cntl_array=[-1 1] freq_array=[16Meg 16Meg] duty_cycle=0.5 init_phase=180",
-        "acmp [cmp] [d_cmp] to_logic",
-        f"alogic [d_clk d_cmp] [{outputs}] logic_core",
-        "abridge [" + " ".join(f"d_{n}" for n in bridged) + "] [" + " ".join(bridged) + "] to_analog",
-        "adone [d_cal_done] [cal_done] to_analog",
-    ])
-
-
-def supplies():
-    return "\n".join([
-        "* Supplies and board references through 50 ohm with 100 nF",
-        "vdd vdd 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        f"vag_src vag_s 0 {VAG}",
-        "rag vag_s vag 50",
-        "cag vag 0 100n",
-        f"vtrp_src vtrp_s 0 {VTRP}",
-        "rtrp vtrp_s vtrp 50",
-        "ctrp vtrp 0 100n",
-        f"vtrn_src vtrn_s 0 {VTRN}",
-        "rtrn vtrn_s vtrn 50",
-        "ctrn vtrn 0 100n",
-        "* An attempt that starts with uic starts from these levels, because the operating point of",
-        "* the whole circuit can fail with every switch open; the reset frames clear the start",
-        f".ic v(vag)={VAG} v(vtrp)={VTRP} v(vtrn)={VTRN}",
-    ])
-
-
-def dut_line():
-    bus = " ".join(BUS)
-    return "\n".join([
-        "* Device under test, output pin behind 500 ohm into 4 pF",
-        f"xdut in_a in_b in_c in_d vag vtrp vtrn out cmp {bus} vdd vddd 0 blume",
-        "rpin out pin 500",
-        "cpin pin 0 4p",
-        ".ic v(xdut.x1)=1.5 v(xdut.v1)=1.5 v(xdut.x2)=1.5 v(out)=1.5 v(pin)=1.5",
-    ])
+    # Outputs 0.7 ns after the clock, a register's clock-to-output. With the model's default of
+    # 1 ns the solver stopped now and then right at the output events (timestep too small),
+    # where the event time fell a rounding error away from an analog breakpoint.
+    return f".model logic_core d_cosim simulation=\"ivlng\" delay=0.7n sim_args=[{args}]"
 
 
 def inputs(levels):
@@ -152,22 +91,30 @@ def inputs(levels):
     return "\n".join(lines)
 
 
-def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name):
+# Plain decks of the board and the device under test: the whole chip, or its INT1 half
+BOARDS = {"blume": ROOT / "benches" / "chip.inc", "blume_int1": ROOT / "benches" / "chip_int1.inc"}
+
+
+def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut="blume"):
     """A whole-circuit deck: the circuit, its bench and one transient that writes a waveform file."""
+    board = BOARDS[dut]
+    if not board.is_file():
+        raise BenchError(f"missing board deck {board}")
     return "\n".join([
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy_includes(),
         OPTIONS,
-        supplies(),
+        f".include {board}",
         inputs(levels),
-        dut_line(),
-        logic_lines(plusargs),
+        logic_model(plusargs),
         ".save " + " ".join(saves),
         ".control",
-        f"tran 50n {stop_us:.3f}u",
+        "* Steps of at most 20 ns: with 50 ns the solver stopped at a slot edge (timestep too small)",
+        f"tran 50n {stop_us:.3f}u 0 20n",
         f"wrdata {waves_name} " + " ".join(written),
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -176,22 +123,19 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name):
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    text = "set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    # Keep SPICE's usual truncation tolerance: with XSPICE devices in the deck ngspice cuts trtol
+    # from 7 to 1 unless xtrtol is set, which doubled the time points at every switching edge
+    text = "set num_threads=1\nset xtrtol=7\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-# The solver still stops now and then, and which run it hits moves with small changes. A run that
-# stops at its first time point is repeated from the initial conditions (uic) in place of the
-# operating point; one that stops later ("timestep too small" at a switching or latch edge) is
-# repeated with trapezoidal in place of Gear integration. Four attempts at most.
-ATTEMPT_LIMIT = 4
+# Every run must start from its operating point and reach its end on the first attempt. A run
+# that stops is repeated once with trapezoidal integration, so that its other figures are still
+# measured, and the bench prints the attempt count, which a row holds to one.
+ATTEMPT_LIMIT = 2
 
 
 class StepTooSmall(BenchError):
-    pass
-
-
-class NoStart(StepTooSmall):
     pass
 
 
@@ -201,65 +145,69 @@ def _run_once(deck_path, log_path):
     print(f"running ngspice on {Path(deck_path).name}", flush=True)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return check_log(result.returncode, log_path)
+    text = check_log(result.returncode, log_path)
+    report_cost(text, deck_path)
+    return text
 
 
-def _attempt_deck(deck_path, index, uic, method):
-    """Write the deck for one attempt: the tran line's start and the integration method."""
+def _attempt_deck(deck_path, index):
+    """Write the deck for one attempt, the second with trapezoidal integration."""
     text = Path(deck_path).read_text()
-    if ".options method=gear" not in text or "\ntran " not in text:
-        raise BenchError(f"{deck_path} has no Gear options line or no tran line")
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("tran "):
-            line = line.replace(" uic", "") + (" uic" if uic else "")
-        if line.startswith(".options method=gear"):
-            line = line.replace("method=gear", f"method={method}")
-        lines.append(line)
+    if ".options method=gear" not in text:
+        raise BenchError(f"{deck_path} has no Gear options line")
+    if index > 0:
+        text = text.replace(".options method=gear", ".options method=trap")
     path = Path(deck_path).with_name(f"{Path(deck_path).stem}_try{index + 1}.sp")
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     return path
 
 
-def run_ngspice(deck_path, log_path=None):
-    """Run a deck, repeating it in another way when the solver stops."""
-    uic, method = False, "gear"
+def run_ngspice(deck_path):
+    """Run a deck and return how many attempts it took."""
     errors = []
     for index in range(ATTEMPT_LIMIT):
-        path = _attempt_deck(deck_path, index, uic, method)
+        path = _attempt_deck(deck_path, index)
         try:
-            return _run_once(path, path.with_suffix(".log"))
-        except NoStart as error:
-            errors.append(str(error))
-            uic = not uic
+            _run_once(path, path.with_suffix(".log"))
+            return index + 1
         except StepTooSmall as error:
             errors.append(str(error))
-            if method == "trap":
-                break
-            method = "trap"
-        print(f"{errors[-1]}; trying again (uic {uic}, {method})", flush=True)
+            print(f"{error}; trying again with trapezoidal integration", flush=True)
     raise BenchError("every attempt stopped: " + "; ".join(errors))
 
 
 def run_ngspice_parallel(deck_paths):
-    """Run independent decks at once, one ngspice thread each, with their attempts in turn."""
+    """Run independent decks at once, one ngspice thread each; return the most attempts any took."""
     import concurrent.futures
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(deck_paths)) as pool:
         futures = [pool.submit(run_ngspice, path) for path in deck_paths]
-        failures = []
+        failures, attempts = [], []
         for future in futures:
             try:
-                future.result()
+                attempts.append(future.result())
             except BenchError as error:
                 failures.append(str(error))
     if failures:
         raise BenchError("; ".join(failures))
+    return max(attempts)
+
+
+def report_cost(text, deck_path):
+    """Print the CPU time, accepted time points and rejections from ngspice's rusage."""
+    import re
+    fields = {}
+    for name, key in (("cpu", r"Total analysis time \(seconds\)"), ("points", r"Transient timepoints"),
+                      ("rejected", r"Transient timepoints rejected"), ("iterations", r"Transient iterations")):
+        match = re.search(key + r"\s*=\s*([0-9.eE+-]+)", text)
+        fields[name] = match.group(1) if match else "?"
+    print(f"cost of {Path(deck_path).name}: {fields['cpu']} s of analysis, {fields['points']} time points, "
+          f"{fields['rejected']} rejected, {fields['iterations']} iterations", flush=True)
 
 
 def check_log(returncode, log_path):
     text = Path(log_path).read_text(errors="replace")
     if "initial timepoint" in text or "operating point could not" in text:
-        raise NoStart(f"ngspice: no start; see {log_path}")
+        raise StepTooSmall(f"ngspice: no operating point; see {log_path}")
     if "Timestep too small" in text or "timestep too small" in text:
         raise StepTooSmall(f"ngspice: timestep too small; see {log_path}")
     if returncode != 0:
