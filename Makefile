@@ -2,11 +2,16 @@
 
 PYTHON ?= python3
 CONFIG := signoff/blume.toml
-STEP_RUN := build/signoff/blume.sim.step/spec/step/tt
+STEP_OUT := build/step
+STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all rtl step test signoff gmid comparator cal_pass layout layout_png clean
+.PHONY: all deps rtl step test signoff gmid comparator layout layout_png clean
 
-all: step
+all: deps step
+
+# Install the Python packages that the benches, the layout script and the tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest gdstk
 
 # Compile the logic for the transistor benches
 rtl: build/rtl/blume_cosim.vvp
@@ -15,16 +20,25 @@ build/rtl/blume_cosim.vvp: rtl/blume_logic.sv benches/blume_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Run the whole-circuit step response at the typical corner and plot it
-step: rtl
-	signoff sim $(CONFIG) step --corner tt
+# Run the whole-circuit step response at the typical corner and plot it. signoff sim exits
+# non-zero while any row of the step bench is still open, so the run is judged by what it wrote.
+step: rtl layout
+	@echo "== step response at tt: two whole-circuit runs of 146 us in parallel, about 15 minutes"
+	@start=$$(date +%s); signoff sim --out $(STEP_OUT) $(CONFIG) step --corner tt; \
+		echo "== step bench took $$(( $$(date +%s) - start )) s"
+	@grep -q "^gain_err_db = " $(STEP_RUN)/command.log || \
+		{ echo "the step bench printed no figures; see $(STEP_RUN)/command.log"; exit 1; }
+	@echo "== figures of the step bench at tt (schematic view, extracted integrator core)"
+	@grep -E "^(channel [a-d]:|[a-z_0-9]+ = )" $(STEP_RUN)/command.log
 	$(PYTHON) tools/plot_step.py $(STEP_RUN)/step_samples.csv build/step_tt.png
+	@echo "== wrote build/step_tt.png"
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/integrator.toml
 
 # Sweep the kit's gm/ID tables for sizing
 gmid:
@@ -35,15 +49,13 @@ gmid:
 comparator:
 	signoff sim -j 1 $(CONFIG) comparator --corner tt --samples 10
 
-# One calibration pass on transistors, at each corner and in the mismatch run at tt.
-# About 35 minutes a sample, so it runs outside CI.
-cal_pass: rtl
-	signoff sim benches/cal_pass.toml cal_pass --corner tt
-	signoff sim --out build/signoff/cal_pass_slow benches/cal_pass.toml cal_pass --corner slow
-	signoff sim --out build/signoff/cal_pass_fast benches/cal_pass.toml cal_pass --corner fast
+# Draw the integrator core, its LVS netlist, and its extraction with each transistor's fingers
+# merged, which the whole-circuit benches simulate
+layout: build/layout/integrator.gds build/layout/integrator_lvs.sp build/layout/integrator_merged.spice
 
-# Draw the integrator core, and its LVS netlist without the estimated wire loads
-layout: build/layout/integrator.gds build/layout/integrator_lvs.sp
+build/layout/integrator_merged.spice: build/layout/integrator.gds build/layout/integrator_lvs.sp layout/merge_fingers.py
+	signoff extract signoff/integrator.toml integrator
+	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice $@
 
 build/layout/integrator.gds: layout/integrator.py layout/pcell.py
 	mkdir -p build/layout

@@ -156,7 +156,9 @@ def build():
 
     # Switches of the four channels and the clamp
     print("layout: making the kit's devices")
-    clamp = tgate("out", "x", "clamp", "clampb", 2, 4)
+    # The clamp's gate stubs run beside its out stub, with x one pitch further: a gate stub beside x
+    # put 2.7 fF more of clamp than of clampb on x, and so 9 fC into every channel each frame
+    clamp = tgate("x", "out", "clamp", "clampb", 2, 4)
     switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4), tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2),
                     tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4)] for c in CHANNELS}
 
@@ -235,7 +237,9 @@ def build():
     plates = [f"{plate}{c}" for c in CHANNELS for plate in "xy"]
     # Put each capacitor plate's track between two tracks of vss, since its coupling to another
     # channel's plate is crosstalk
-    order = [net for net in pins if net not in plates]
+    # and the summing node x between two more, since a switch gate coupled to it puts a fixed
+    # charge into every channel's capacitor on each clock edge
+    order = ["vss", "x", "vss"] + [net for net in pins if net not in plates and net != "x"]
     order += [track for net in plates for track in ("vss", net)] + ["vss", "vdd"]
     caps_y = channel_y + PITCH * len(order) + 4.0
     capacitors(capacitor, compensation, 20.0, caps_y)
