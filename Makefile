@@ -5,7 +5,7 @@ CONFIG := signoff/blume.toml
 STEP_OUT := build/step
 STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all deps rtl step test signoff gmid comparator layout layout_png clean
+.PHONY: all deps rtl step test signoff gmid comparator crossings layout layout_png clean
 
 all: deps step
 
@@ -48,6 +48,10 @@ gmid:
 
 comparator:
 	signoff sim -j 1 $(CONFIG) comparator --corner tt --samples 10
+
+# Each block's shortest bench at the crossings of the corner ranges, once, outside CI
+crossings: layout
+	signoff sim -j 2 --out build/crossings benches/crossings.toml stab startup comparator core level_up trim_dac
 
 # Draw the integrator core, its LVS netlist, and its extraction with each transistor's fingers
 # merged, which the whole-circuit benches simulate

@@ -19,16 +19,22 @@ SYNC_FRAMES = 2
 AZ_FRAME = SYNC_FRAMES
 DECISION_FRAME = AZ_FRAME + cal_read.FRAMES_PER_READ
 
-# Ramp: no trim for three frames after the auto-zero frame, then RAMP_TRIM steps for three
-RAMP_SWITCH = 4
+# Ramp: no trim for two frames after the auto-zero frame, then RAMP_TRIM steps for two
+RAMP_SWITCH = 3
 RAMP_TRIM = 8
 RAMP_FRAMES = SYNC_FRAMES + 1 + 2 * (RAMP_SWITCH - 1)
 
 # Pass: the read, and one frame after the decision to show V1's trend across it
 PASS_FRAMES = DECISION_FRAME + 2
 
-# V1 is read two clocks before P1 ends: where the auto-zero sample is taken and the latch fires
-READ_LEAD_S = 2 * CLOCK_S
+# A step on channel A is 127 aC a frame. At reltol=1e-3 the same channel with the same code read
+# residuals 0.5 step apart in two runs; at 1e-4 the predicted and measured left residuals agreed
+# within 0.13 step.
+RELTOL = 1e-4
+
+# V1 is read half a clock before the auto-zero sample is taken and the latch fires, two clocks
+# before P1 ends, so that neither the preamp reset's release nor the latch's kickback is in it
+READ_LEAD_S = 2.5 * CLOCK_S
 STROBES = [f"p1e_{c}" for c in wc.CHANNELS]
 SAVES = ["v(xdut.v1)", "v(vag)"] + [f"v(xdut.{s})" for s in STROBES] + ["v(cmp)", "v(xdut.h_latch)"]
 
@@ -51,7 +57,7 @@ def write_deck(env, name, plusargs, frames):
     stop_us = RELEASE_CYCLES * 0.0625 + frames * 8 + 0.3
     path = Path(env["SIGNOFF_DIR"]) / f"{name}.sp"
     path.write_text(wc.deck("Blume calibration pass", env, {}, plusargs, SAVES, SAVES, stop_us,
-                            f"{name}_waves.txt", dut="blume_int1"))
+                            f"{name}_waves.txt", dut="blume_int1", reltol=RELTOL))
     return path
 
 

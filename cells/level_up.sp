@@ -2,8 +2,10 @@
 
 .subckt level_up in out outb vddd vdd vss
 * Input inverter on the logic supply
-xni inb in vss vss sg13_hv_nmos w=1u l=0.45u
-xpi inb in vddd vddd sg13_hv_pmos w=2u l=0.4u
+* Thin-oxide devices, as in the logic: thick-oxide ones at 1.2 V were both off in the middle of
+* the input swing, which left inb floating and stopped the whole-circuit runs at logic edges
+xni inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpi inb in vddd vddd sg13_lv_pmos w=1u l=0.13u
 
 * Cross-coupled pair
 * Wide input devices against long, narrow loads so that the pull-down wins at 1.08 V, -40 C

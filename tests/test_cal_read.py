@@ -40,7 +40,18 @@ def test_ramp_leaves_out_the_kick_after_auto_zero():
 
 def test_ramp_needs_frames_after_the_switch():
     with pytest.raises(cal_read.ReadError):
-        cal_read.ramp_reading(ramp(1.0, STEP_A)[:6], 4)
+        cal_read.ramp_reading(ramp(1.0, STEP_A)[:5], 4)
+
+
+def test_ramp_needs_frames_before_the_switch():
+    with pytest.raises(cal_read.ReadError):
+        cal_read.ramp_reading(ramp(1.0, STEP_A, switch=2), 2)
+
+
+def test_shortest_ramp_reads_back():
+    values = ramp(-3.3, STEP_A, frames=5, switch=3)
+    before, after = cal_read.ramp_reading(values, 3)
+    assert before / cal_read.dac_step(before, after, 8) == pytest.approx(-3.3, rel=1e-9)
 
 
 def test_garbled_ramp_fails():

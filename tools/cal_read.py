@@ -38,9 +38,9 @@ def ramp_reading(v1, switch_frame, first=1):
     slope runs from the frame after them. Returns the slope with no trim and the slope with the
     trim, in volts a frame.
     """
-    v1 = _series(v1, "V1", switch_frame + 3)
+    v1 = _series(v1, "V1", switch_frame + 2)
     if not first < switch_frame - 1:
-        raise ReadError("the ramp needs two frames before the switch")
+        raise ReadError("the ramp needs two frames between the auto-zero frame and the switch")
     before = slope(v1, first, switch_frame - 1)
     after = slope(v1, switch_frame, len(v1) - 1)
     return before, after

@@ -12,8 +12,9 @@ VAG = 1.5
 # Gear and KLU for speed. At reltol=1e-4 with 50 ns steps the level shifters stop the run with
 # "timestep too small" at their edges, and so did reltol=1e-3 alone at reset release; a gmin of
 # 1e-11 S and 100 iterations a time point carried every run through. The shunt gives floating
-# hold nodes a DC path (1e12 ohm against 4 pF is a 4 s time constant).
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100 klu"
+# hold nodes a DC path (1e12 ohm against 4 pF is a 4 s time constant). cshunt puts 10 aF on every
+# node, the devices' inner nodes too: without it runs stopped at the drivers' late edges.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=100 klu"
 
 # Levels above the leaf cells, included by path
 HIERARCHY = ["branches", "flip_hold", "trim_dac", "trim_bus", "controls", "sense", "blume",
@@ -95,7 +96,7 @@ def inputs(levels):
 BOARDS = {"blume": ROOT / "benches" / "chip.inc", "blume_int1": ROOT / "benches" / "chip_int1.inc"}
 
 
-def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut="blume"):
+def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut="blume", reltol=1e-3):
     """A whole-circuit deck: the circuit, its bench and one transient that writes a waveform file."""
     board = BOARDS[dut]
     if not board.is_file():
@@ -105,7 +106,7 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut=
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy_includes(),
-        OPTIONS,
+        OPTIONS.replace("reltol=1e-3", f"reltol={reltol:g}"),
         f".include {board}",
         inputs(levels),
         logic_model(plusargs),
