@@ -9,12 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = "abcd"
 VAG = 1.5
 
-# Gear and KLU for speed. At reltol=1e-4 with 50 ns steps the level shifters stop the run with
-# "timestep too small" at their edges, and so did reltol=1e-3 alone at reset release; a gmin of
-# 1e-11 S and 100 iterations a time point carried every run through. The shunt gives floating
-# hold nodes a DC path (1e12 ohm against 4 pF is a 4 s time constant). cshunt puts 10 aF on every
-# node, the devices' inner nodes too: without it runs stopped at the drivers' late edges.
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=100 klu"
+# Gear and KLU for speed. The shunt gives floating hold nodes a DC path (1e12 ohm against 4 pF
+# is a 4 s time constant), and cshunt puts 10 aF on every node, the devices' inner nodes too.
+# While an amplifier is open loop for the clock between its channel and its clamp, Newton's
+# method can need more than 100 iterations; with 100 the step was cut until the run stopped.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=500 klu"
 
 # Levels above the leaf cells, included by path
 HIERARCHY = ["branches", "flip_hold", "trim_dac", "trim_bus", "controls", "sense", "blume",
@@ -131,9 +130,10 @@ def write_spiceinit(folder):
 
 
 # Every run must start from its operating point and reach its end on the first attempt. A run
-# that stops is repeated once with trapezoidal integration, so that its other figures are still
-# measured, and the bench prints the attempt count, which a row holds to one.
+# that stops is repeated once on another grid of time steps, so that its other figures are still
+# measured, and the bench prints the attempt count, which a first-attempt run leaves at 1.
 ATTEMPT_LIMIT = 2
+RETRY_MAX_STEP = "13n"
 
 
 class StepTooSmall(BenchError):
@@ -152,12 +152,13 @@ def _run_once(deck_path, log_path):
 
 
 def _attempt_deck(deck_path, index):
-    """Write the deck for one attempt, the second with trapezoidal integration."""
+    """Write the deck for one attempt, the second with another maximum step."""
+    import re
     text = Path(deck_path).read_text()
-    if ".options method=gear" not in text:
-        raise BenchError(f"{deck_path} has no Gear options line")
+    if not re.search(r"^tran \S+ \S+ 0 20n$", text, re.M):
+        raise BenchError(f"{deck_path} has no tran line with a 20 ns maximum step")
     if index > 0:
-        text = text.replace(".options method=gear", ".options method=trap")
+        text = re.sub(r"^(tran \S+ \S+ 0) 20n$", rf"\1 {RETRY_MAX_STEP}", text, flags=re.M)
     path = Path(deck_path).with_name(f"{Path(deck_path).stem}_try{index + 1}.sp")
     path.write_text(text)
     return path
@@ -173,7 +174,7 @@ def run_ngspice(deck_path):
             return index + 1
         except StepTooSmall as error:
             errors.append(str(error))
-            print(f"{error}; trying again with trapezoidal integration", flush=True)
+            print(f"{error}; trying again with a maximum step of {RETRY_MAX_STEP}", flush=True)
     raise BenchError("every attempt stopped: " + "; ".join(errors))
 
 

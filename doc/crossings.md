@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on commit 61ce2c5 with the working tree of this page, in this session.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on commit 61ce2c5; the `level_up` and `comparator` rows were run again on commit bf5d6b7, after the shifters' input inverters and the comparator's output inverter became thin-oxide devices.
 
 | Corner | Process | Supply, logic supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | `comparator`, right reads of 12 | 12 | 12 | 12 | 12 | 12 |
 | `comparator`, offset referred to V1 | (none) | 20.6 uV | 99.2 uV | 9.5 uV | 11.2 uV |
 | `core`, settling to 0.1% of 1 V (extracted) | 1 us | 0.428 | 0.257 | 0.393 | 0.266 |
-| `level_up`, shifter and driver delay | 20 ns | 14.3 | 14.4 | 13.8 | 12.2 |
+| `level_up`, shifter and driver delay | 20 ns | 13.4 | 13.7 | 13.2 | 11.6 |
 | `level_up`, late tap after early tap | 3 ns | 11.8 | 12.6 | 12.2 | 10.6 |
 | `trim_dac`, channel D's unit on V1 | 250 to 290 uV | 270.3 | 271.5 | 270.3 | 271.6 |
 | `trim_dac`, 8-unit capacitor against the unit | 7.84 to 8.16 | 7.970 | 7.945 | 7.970 | 7.941 |
