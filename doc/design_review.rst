@@ -45,8 +45,9 @@ covers it. A run named as "pending" is listed in ``signoff/pending`` until it ex
      - high
      - Differential auto-zero pairs with a twin on VAG, two preamp stages with output offset
        storage and at least 60 dB before the latch, and a half-unit DAC cap so the search rounds.
-     - ``comparator`` block bench with a 10-sample mismatch run (``make comparator``);
-       ``cal_pass`` runs outside CI and the model's calibration rows are pending
+     - ``comparator`` bench through the chip's sense path, rows ``comparator_reads`` and
+       ``comparator_reads_mismatch`` (10 samples) in CI; ``cal_pass`` in CI; the model's
+       calibration rows are pending
    * - 5
      - The shared preamp input kept 4.4 mV of channel A's read at the +15 mV edge and flipped
        B's read at -2.5 mV.
@@ -59,16 +60,16 @@ covers it. A run named as "pending" is listed in ``signoff/pending`` until it ex
      - medium
      - Codes of sign(r) x ceil(abs(r)) steps, one further where less than half a step would be
        left, and the left residual printed per channel.
-     - ``cal_pass`` (outside CI, ``make cal_pass``); the planted fault that swaps a DAC's sign is
-       pending
+     - ``cal_pass`` in CI, which judges every read against V1's own change; the planted fault
+       that swaps a DAC's sign comes with the model and is pending
    * - 7
      - The whole circuit was about three times the size of the speed probe, so CI would take one
        to two and a half hours.
      - high
      - Shared level shifters, switch edges on a few common instants, the clock inside the logic
        simulation, shorter runs.
-     - measured on ``step``: about 9 s of CPU per simulated microsecond for 770 MOS devices;
-       ``cal_pass`` (35 minutes a sample) runs outside CI
+     - the README's cost figures, measured with ngspice's ``rusage all`` in every whole-circuit
+       run; ``cal_pass`` runs on the INT1 half in CI
    * - 8
      - At a 1 ms supply ramp the start-up row measured line regulation of a beta multiplier with
        8%/V.
@@ -112,9 +113,9 @@ the reviewers.
      - medium
      - Leave 0.5 to 1 step of either sign on each channel with the half unit, and run a second
        pass of the opposite polarity; both answers must be right.
-     - ``cal_pass`` leaves +0.75 and -0.75 steps in two passes of one run and needs all eight
-       answers right; it runs outside CI (``make cal_pass``), so its rows stay pending. All eight
-       were right at tt and slow, seven at fast (see ``doc/notes/cal-pass-fast.md``)
+     - ``cal_pass`` leaves about +0.75 and -0.75 steps in two parallel runs and needs all eight
+       answers right, each judged against V1's own change; rows ``cal_sign`` and
+       ``cal_sign_mismatch`` in CI
    * - 12
      - With C2A and C2B swapped, A's centre moves to 1.10 kHz and B's to 1.36 kHz, yet the gain
        error at the nominal centres is only 0.08 and 0.13 dB.
@@ -130,3 +131,125 @@ the reviewers.
      - Memory targets of -91 dB into INT1 and -85 dB into INT2.
      - ``settle`` (rows ``memory_int1``, ``memory_int2``) before the core is drawn; on the
        schematic both stay below -120 dB at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut that landed was read as a design review, every cell, the logic, every bench and
+its logs, with a rerun of ``cal_pass`` at the fast corner with V1 saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - ``settle`` could not fail: the final value was the waveform at the end of a normal phase
+       and the band was searched only up to it, INT2's figure was C3's sampling kick, the step
+       arrived as 0.90 V at the fast corner unchecked, and both chips shared their board.
+     - high
+     - Phases held for 3 us, the error read at 1 us and the last exit from the band measured
+       against the held value, INT2's window closed before C3 samples, the step checked to
+       1 V +/- 1%, each chip on its own board.
+     - ``settle`` with ``tools/settling.py`` and ``tests/test_settling.py`` (a slow synthetic
+       pole reads over 1 us); ``core`` on the extracted core
+   * - 15
+     - ``cal_pass`` judged each read against a prediction from nominal k3 and a two-frame ramp
+       that averaged in a one-time step of about -110 uV, so channel A read -8.78 steps where
+       its slope gave -6.92.
+     - high
+     - Residual and DAC step from V1's steady slope without the frame after the auto-zero
+       frame; each read judged against V1's own change in the same run, and a left residual
+       outside 0.25 to 1.25 steps fails the bench.
+     - ``cal_pass`` in CI at every corner and in its 5 samples; ``tests/test_cal_read.py``
+   * - 16
+     - ``cal_pass`` ran outside CI on the whole circuit at 35 to 45 minutes a sample.
+     - high
+     - The INT1 half, the two polarities in parallel runs, rows in ``signoff/blume.toml``.
+     - CI
+   * - 17
+     - C3 sampled VO through a 2u/4u gate in normal operation and VAG through a 1u/2u gate in
+       calibration, so the calibrated code could leave a different offset in normal operation.
+     - high
+     - Both gates 2u/4u; each channel's output offset in normal operation at zero trim is fitted
+       from the sum of the rising and falling step runs and printed beside the calibration-mode
+       residual.
+     - ``step`` prints ``offset_X_mv``, ``cal_pass`` prints ``residual_X_steps``; the model's
+       ``cal_offset`` rows are pending
+   * - 18
+     - With all logic outputs low every switch was open and both amplifiers open loop, so the
+       whole circuit had no operating point and runs restarted from initial conditions.
+     - high
+     - Active-low reset, clamps and preamp reset; DAC tops reset to VAG; comparator inputs held
+       at VAG and its selects open outside calibration.
+     - every whole-circuit bench prints ``attempts``; the operating point converges at every
+       corner
+   * - 19
+     - The comparator bench fed no row and drove V1 and the VAG twin from stiff sources.
+     - medium
+     - The bench drives the chip's sense path (its own gates) and feeds rows of its own.
+     - ``comparator_reads``, ``comparator_reads_mismatch``
+   * - 20
+     - The whole circuit cost 7.5 to 9 s of CPU per simulated microsecond, too much for the
+       transistor evidence owed within CI's budget.
+     - high
+     - One shared trim bus (15 level shifters and 15 inverters fewer), XSPICE's truncation
+       tolerance restored (``xtrtol=7``), the comparator still in normal operation, the
+       extracted fingers merged.
+     - the README's cost table
+   * - 21
+     - Each read switch opened with P1, ahead of INT1's early switch, and left a one-time step
+       of about -113 uV on V1 after every read frame.
+     - high
+     - Every read ends a clock before INT1's channel switches open.
+     - ``cal_pass`` prints V1's one-time step after each auto-zero and decision frame
+
+Review of the changed plan
+--------------------------
+
+The changes above (safe all-low state, shared trim bus, read timing, C3's calibration gate and
+the simulation settings) were given, with the specification only, to a reviewer who had no
+part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - An absolute current tolerance of 1e-10 A lets 94 aC of error through a 937.5 ns P1, 23 uV
+       a frame on channel A's CI against a one-step ramp of 31.9 uV a frame.
+     - medium
+     - The whole-circuit benches keep ngspice's default abstol of 1e-12 A.
+     - ``tools/wholechip.py`` options
+   * - 23
+     - The INT1 half replaces INT2 by 10 kohm to VAG at C3's source node, and leaves out OTA2's
+       and the INT2 branches' currents on the bias and VAG during a decision of about 30 uV.
+     - medium
+     - Not changed. In calibration C3 samples VAG through its calibration gate, so no signal of
+       INT2 reaches INT1, and the bench's supplies are ideal. A whole-circuit calibration pass at
+       tt beside the INT1 half is the check, and it has not been run yet.
+     - pending: one whole-circuit pass at tt against the INT1 half
+   * - 24
+     - All-low is safe only with the 1.2 V supply up: with 3.3 V up first, each cross-coupled
+       level shifter keeps whatever state it powers up in, so a clamp can start open while two
+       channel switches start closed.
+     - low
+     - Not changed yet. A level shifter with a weak keeper on its safe side, or a 3.3 V
+       power-on reset on the drivers, would close it.
+     - pending: a power-up bench with the 1.2 V supply delayed, at the slow and fast corners
+
+The reviewer found these sound: the shared bus's charge argument for a negative code on A
+followed by a positive one on B and for a code change, the reset release sequence, the read
+and select timing against the auto-zero sample, C3's gate change, and that the settings do not
+hide the 0.1% settling figure. The reviewer noted that ``reltol=1e-3`` gives a Newton tolerance
+of 2.5 mV at 2.5 V; the whole-circuit benches keep it, and ``settle`` and ``core`` run at
+``reltol=1e-4``.
