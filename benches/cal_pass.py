@@ -28,9 +28,8 @@ RAMP_FRAMES = SYNC_FRAMES + 1 + 2 * (RAMP_SWITCH - 1)
 PASS_FRAMES = DECISION_FRAME + 2
 
 # A step on channel A is 127 aC a frame. At reltol=1e-3 the same channel with the same code read
-# residuals 0.5 step apart in two runs; at 1e-4 the predicted and measured left residuals agreed
-# within 0.13 step.
-RELTOL = 1e-4
+# residuals 0.5 step apart in two runs; at 1e-4 the operating point of the fast corner failed.
+RELTOL = 3e-4
 
 # V1 is read half a clock before the auto-zero sample is taken and the latch fires, two clocks
 # before P1 ends, so that neither the preamp reset's release nor the latch's kickback is in it

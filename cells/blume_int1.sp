@@ -48,4 +48,11 @@ xsense v1 vag p1l_a p1l_b p1l_c p1l_d h_rd_a h_rd_b h_rd_c h_rd_d h_prst h_latch
 
 * Wire loads
 cwv1 v1 vss 5f
+
+* Load INT2's clamp lines as INT2 and its branches would, since no switch hangs on them here
+* Unloaded, their edges were a few picoseconds long and stopped the run at the fast corner
+cwk2e k2e vss 60f
+cwk2eb k2eb vss 60f
+cwk2l k2l vss 60f
+cwk2lb k2lb vss 60f
 .ends blume_int1

@@ -197,10 +197,11 @@ its logs, with a rerun of ``cal_pass`` at the fast corner with V1 saved.
      - The whole circuit cost 7.5 to 9 s of CPU per simulated microsecond, too much for the
        transistor evidence owed within CI's budget.
      - high
-     - One shared trim bus (15 level shifters and 15 inverters fewer), XSPICE's truncation
-       tolerance restored (``xtrtol=7``), the comparator still in normal operation, the
-       extracted fingers merged.
-     - the README's cost table
+     - One shared trim bus (15 level shifters and 15 inverters fewer), the comparator still in
+       normal operation, the extracted fingers merged. Restoring SPICE's truncation tolerance
+       (``xtrtol=7``) halved the time points but moved the step's gain by 0.5 dB, so it was given
+       up, and the target of 4 s a microsecond is not met.
+     - the README's cost table; the budget of 240 CPU minutes for CI is not met
    * - 21
      - Each read switch opened with P1, ahead of INT1's early switch, and left a one-time step
        of about -113 uV on V1 after every read frame.

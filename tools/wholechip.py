@@ -123,9 +123,9 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut=
 def write_spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    # Keep SPICE's usual truncation tolerance: with XSPICE devices in the deck ngspice cuts trtol
-    # from 7 to 1 unless xtrtol is set, which doubled the time points at every switching edge
-    text = "set num_threads=1\nset xtrtol=7\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    # Keep the truncation tolerance that ngspice sets with XSPICE devices in the deck (trtol=1):
+    # xtrtol=7 halved the time points but moved the step's gain by 0.5 dB and stopped runs at edges
+    text = "set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
     (Path(folder) / ".spiceinit").write_text(text)
 
 
