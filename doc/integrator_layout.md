@@ -33,14 +33,16 @@ The bench `benches/core.sp` holds the extracted core with the bias cell, the out
 
 ## Results
 
-The figures below come from `signoff run signoff/integrator.toml` on the extracted core (Magic, capacitance only).
+The figures below come from `signoff run signoff/integrator.toml` inside `.ci/run` on a clean clone of commit 06e8c17, on the extracted core (Magic, capacitance only). The other rows of the first table were read from that run's log; the error at 1 us and the step are from the run of the drawing before its clamp was moved (see below).
 
 | Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
 |---|---|---|---|
 | DRC (kit's KLayout deck, density and antennas not run) | 0 errors | | |
 | LVS (Magic and netgen) | match | | |
-| `core.settle_us`, limit 1 us | 0.328 | 0.428 | 0.251 |
+| `core.settle_us`, limit 1 us | 0.329 | 0.429 | 0.251 |
 | `core.err_1us_mv` | 0.019 | 0.017 | 0.016 |
 | `core.step_v` | 0.998 | 0.999 | 0.997 |
 
-The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 22 to 28 fF between its own two plates beside the cap_cmim device. No mismatch run and no crossing of corners was simulated on the core.
+The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 22 to 28 fF between its own two plates beside the cap_cmim device. No mismatch run was simulated on the core. The crossings of the corner ranges are in `doc/crossings.md`.
+
+The clamp's gate stubs first ran beside its x stub, which put 5.25 fF of clamp and 2.57 fF of clampb on x and so 9 fC into every channel's capacitor each frame; the clamp is now drawn with its gate stubs beside its out stub, and x's track sits between two tracks of vss (0.11 and 0.17 fF). The reset lines still couple 5.5 and 2.0 fF to x. For the whole-circuit benches, `layout/merge_fingers.py` joins the extraction's 104 transistors (one for each finger) into the schematic's 47 devices with the same total widths, junction areas and finger counts, and keeps every extracted capacitor; `make layout` writes that netlist, and `signoff/blume.toml` names it as the integrator's extraction.
