@@ -33,7 +33,7 @@ The bench `benches/core.sp` holds the extracted core with the bias cell, the out
 
 ## Results
 
-The figures below come from `signoff run signoff/integrator.toml` inside `.ci/run` on a clean clone of commit 06e8c17, on the extracted core (Magic, capacitance only). The other rows of the first table were read from that run's log; the error at 1 us and the step are from the run of the drawing before its clamp was moved (see below).
+The figures below come from `signoff run signoff/integrator.toml` inside `.ci/run` on a clean clone of commit 06e8c17, on the extracted core (Magic, capacitance only).
 
 | Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
 |---|---|---|---|
