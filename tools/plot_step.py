@@ -63,7 +63,7 @@ def main():
     for axis in axes[1]:
         axis.set_xlabel("frame (8 us)")
     axes[0][0].legend()
-    figure.suptitle("Steps of +/-0.5 V on all inputs, half their difference, tt, schematic")
+    figure.suptitle("Steps of +/-0.5 V on all inputs, half their difference, tt, transistors with the extracted integrator core")
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"wrote {sys.argv[2]}")
