@@ -45,7 +45,60 @@ gm/ID tables and `make comparator` runs the comparator's bench with its mismatch
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic with estimated wire loads and the integrator core from its extraction,
+unless said otherwise. Corners: tt is 3.3 V and 27 C; slow is ss, 3.0 V, -40 C with worst-case
+passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `SIGNOFF PASS` from
+`signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
+
+The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
+06e8c17 (this cut's circuit and settings; its blume configuration was still running when this page
+was last written, so only its finished rows are given); `sim` is `signoff sim signoff/blume.toml
+BENCH --corner C` in the same session on the same circuit and settings; `sim, before` marks a run
+made before the shifters' input inverters became thin-oxide devices.
+
+| Row | Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|---|
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.596 dB (missed) | | | sim |
+| function | the same at every corner | 1.0 dB | 0.596 dB | | 0.686 dB | sim |
+| step_centre (own) | worst fitted centre error | 3 % | 3.02 % (missed) | | 4.27 % (missed) | sim |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 6.03 % | | 7.07 % | sim |
+| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.325 us | 0.192 us | sim, before |
+| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.302 us | 0.395 us | 0.232 us | sim, before |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.0 dB | -103.3 dB | -104.8 dB | sim, before |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.6 dB | sim, before |
+| core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.329 us | 0.429 us | 0.251 us | CI (integrator) |
+| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | | | sim |
+| comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | sim and crossings |
+| comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | sim |
+| stability | worst phase margin | 60 deg | 69.9 deg | | | sim |
+| startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.45 us (crossing tt_wcs) | 0.54 us | 0.68 us (crossing ff_hot_low) | crossings |
+| supply_current | average in normal operation | 1.2 mA | 0.467 mA | | | sim |
+
+The step's gain and centre rows missed in this cut: every channel lost about 0.6 dB of centre gain
+and gained 6 % of bandwidth against the first cut (`doc/notes/centre-gain.md`). The calibration
+pass at tt read every channel right with left residuals between 0.53 and 0.97 step, each within
+0.04 step of its prediction, and one-time steps after the auto-zero and decision frames of at most
+13 uV (reltol 1e-4 run). The comparator's offset referred to V1 was 10.4 uV at tt with a spread of
+9.5 uV (sigma) over 10 samples, and 99 uV at the ff, 85 C, 3.0 V crossing.
+
+Each channel's output offset in normal operation at zero trim (from the step runs, `sim` at tt)
+beside the residual that calibration mode reads (the `cal_pass` ramp at tt):
+
+| Channel | Normal mode, zero trim | Calibration mode |
+|---|---|---|
+| A | +17.1 mV | +6.10 steps |
+| B | +5.05 mV | +3.79 steps |
+| C | +1.44 mV | +1.53 steps |
+| D | +0.76 mV | +0.92 steps |
+
+A step is 1 mV at the output, so on channel A the two modes differ by about 11 mV: the code that
+calibration finds does not null channel A's offset in normal operation. The step bench runs at
+`reltol=1e-3`, so read its offsets to about 1 mV.
+
+The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
+met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
+
+![Step response of the four channels at tt](doc/step_tt.png)
 
 ## What changed in this cut
 
@@ -94,14 +147,17 @@ machine with six to ten other runs beside it, so read it to about 20%.
 | shared trim bus, safe power-up state, schematic core, 686 MOS | 198.7 | 8.1 | 9297 | 3720 |
 | the same with `xtrtol=7` (given up, see `doc/notes/xspice-trtol.md`) | 143.9 | 5.9 | 4292 | 1643 |
 | extracted core with merged fingers, thin-oxide shifter inputs, `xtrtol=7` | 122.2 | 5.0 | 5007 | 1660 |
-| as committed (trtol=1) | IDD_CPU | IDD_RATE | | |
 
 Each slot holds six clock periods with switch edges, and about 50 (with `xtrtol=7`) to 110 (without)
 of a slot's time points fall in each of them; the other 26 clock periods take about 3 each. The
 target of 4 s of CPU a simulated microsecond is not met: the truncation tolerance that would have
 halved the time points moved the step's gain by 0.5 dB.
 
-CI_COST
+As committed (ngspice's trtol=1 for XSPICE decks), the step bench ran at about 8.5 s of CPU a
+simulated microsecond at tt and `cal_pass` at about 11 s (its `reltol=3e-4`), on a loaded machine.
+A `cal_pass` sample costs about 46 CPU minutes and a step corner about 44, so all of CI comes to
+about 530 CPU minutes summed over its ngspice runs: the budget of 240 is missed, and CI takes over
+an hour on 8 cores.
 
 
 ## Layout of the project
