@@ -23,7 +23,7 @@ build/rtl/blume_cosim.vvp: rtl/blume_logic.sv benches/blume_cosim.sv
 # Run the whole-circuit step response at the typical corner and plot it. signoff sim exits
 # non-zero while any row of the step bench is still open, so the run is judged by what it wrote.
 step: rtl layout
-	@echo "== step response at tt: two whole-circuit runs of 146 us in parallel, about 15 minutes"
+	@echo "== step response at tt: two whole-circuit runs of 146 us in parallel, about 25 minutes"
 	@start=$$(date +%s); signoff sim --out $(STEP_OUT) $(CONFIG) step --corner tt; \
 		echo "== step bench took $$(( $$(date +%s) - start )) s"
 	@grep -q "^gain_err_db = " $(STEP_RUN)/command.log || \

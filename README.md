@@ -35,7 +35,7 @@ two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the logic and the integrator layout, runs the whole-circuit step response at tt (about 15 minutes), prints its figures and writes `build/step_tt.png`, whatever rows are still open |
+| `make` | installs the Python packages, builds the logic and the integrator layout, runs the whole-circuit step response at tt (about 25 minutes on two cores), prints its figures and writes `build/step_tt.png`, whatever rows are still open |
 | `make test` | runs the tests of the measurement code and the layout scripts |
 
 Other targets: `make signoff` runs both configurations whole, `make layout` draws and extracts the
