@@ -62,18 +62,18 @@ made before the shifters' input inverters became thin-oxide devices.
 | function | the same at every corner | 1.0 dB | 0.596 dB | | 0.686 dB | sim |
 | step_centre (own) | worst fitted centre error | 3 % | 3.02 % (missed) | | 4.27 % (missed) | sim |
 | step_bandwidth (own) | worst fitted bandwidth error | 10 % | 6.03 % | | 7.07 % | sim |
-| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.325 us | 0.192 us | sim, before |
-| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.302 us | 0.395 us | 0.232 us | sim, before |
-| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.0 dB | -103.3 dB | -104.8 dB | sim, before |
-| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.6 dB | sim, before |
+| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.239 us | 0.325 us | 0.192 us | CI |
+| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.302 us | 0.395 us | 0.232 us | CI |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.6 dB | CI |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.6 dB | CI |
 | core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.329 us | 0.429 us | 0.251 us | CI (integrator) |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | stopped, retried | no figure (missed) | CI |
 | cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in samples 1, 3 and 4; sample 2 gave no figure (missed) | | | CI |
-| comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | sim and crossings |
-| comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | sim |
-| stability | worst phase margin | 60 deg | 69.9 deg | | | sim |
+| comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
+| comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample (offset -2.3 to 25.5 uV) | | | CI |
+| stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
 | startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.45 us (crossing tt_wcs) | 0.54 us | 0.68 us (crossing ff_hot_low) | crossings |
-| supply_current | average in normal operation | 1.2 mA | 0.467 mA | | | sim |
+| supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.467 mA | 0.412 mA | 0.537 mA | CI |
 
 The step's gain and centre rows missed in this cut: every channel lost about 0.6 dB of centre gain
 and gained 6 % of bandwidth against the first cut (`doc/notes/centre-gain.md`). In CI the calibration
@@ -81,8 +81,8 @@ pass at tt read every channel right with left residuals between 0.53 and 0.96 st
 0.04 step of its prediction, and one-time steps after the auto-zero and decision frames of at most
 about 12 uV; samples 1, 3 and 4 did the same. At the fast corner and in sample 2 a pass stopped
 with "timestep too small" at a driver's edge in both of its attempts, so those runs gave no
-figure (`doc/notes/solver-stops.md`). The comparator's offset referred to V1 was 10.4 uV at tt with a spread of
-9.5 uV (sigma) over 10 samples, and 99 uV at the ff, 85 C, 3.0 V crossing.
+figure (`doc/notes/solver-stops.md`). The comparator's offset referred to V1 was 10.4 uV at tt, 20.6 uV slow and -2.3 uV fast, -2.3 to
+25.5 uV over its 10 samples, and 99 uV at the ff, 85 C, 3.0 V crossing.
 
 Each channel's output offset in normal operation at zero trim (from the step runs, `sim` at tt)
 beside the residual that calibration mode reads (the `cal_pass` ramp at tt):
