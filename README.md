@@ -67,8 +67,8 @@ made before the shifters' input inverters became thin-oxide devices.
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.6 dB | CI |
 | memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.6 dB | CI |
 | core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.329 us | 0.429 us | 0.251 us | CI (integrator) |
-| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | stopped, retried | no figure (missed) | CI |
-| cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in samples 1, 3 and 4; sample 2 gave no figure (missed) | | | CI |
+| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8, second attempt) | no figure (missed) | CI |
+| cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in samples 1, 3 and 4; samples 2 and 5 gave no figure (missed) | | | CI |
 | comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
 | comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample (offset -2.3 to 25.5 uV) | | | CI |
 | stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
@@ -79,7 +79,7 @@ The step's gain and centre rows missed in this cut: every channel lost about 0.6
 and gained 6 % of bandwidth against the first cut (`doc/notes/centre-gain.md`). In CI the calibration
 pass at tt read every channel right with left residuals between 0.53 and 0.96 step, each within
 0.04 step of its prediction, and one-time steps after the auto-zero and decision frames of at most
-about 12 uV; samples 1, 3 and 4 did the same. At the fast corner and in sample 2 a pass stopped
+about 12 uV; samples 1, 3 and 4 and the slow corner did the same. At the fast corner and in samples 2 and 5 a pass stopped
 with "timestep too small" at a driver's edge in both of its attempts, so those runs gave no
 figure (`doc/notes/solver-stops.md`). The comparator's offset referred to V1 was 10.4 uV at tt, 20.6 uV slow and -2.3 uV fast, -2.3 to
 25.5 uV over its 10 samples, and 99 uV at the ff, 85 C, 3.0 V crossing.
