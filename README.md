@@ -51,17 +51,18 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-06e8c17 (this cut's circuit and settings; its blume configuration was still running when this page
-was last written, so only its finished rows are given); `sim` is `signoff sim signoff/blume.toml
+06e8c17 (this cut's circuit and settings; its blume configuration ended FAIL only because the two
+calibration rows, listed in `signoff/pending` after it, had errors; with the list as committed every
+failing item is open); `sim` is `signoff sim signoff/blume.toml
 BENCH --corner C` in the same session on the same circuit and settings; `sim, before` marks a run
 made before the shifters' input inverters became thin-oxide devices.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
-| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.596 dB (missed) | | | sim |
-| function | the same at every corner | 1.0 dB | 0.596 dB | | 0.686 dB | sim |
-| step_centre (own) | worst fitted centre error | 3 % | 3.02 % (missed) | | 4.27 % (missed) | sim |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 6.03 % | | 7.07 % | sim |
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.596 dB (missed) | | | CI |
+| function | the same at every corner | 1.0 dB | 0.596 dB | 0.517 dB | 0.686 dB | CI |
+| step_centre (own) | worst fitted centre error | 3 % | 3.02 % (missed) | 1.92 % | 4.27 % (missed) | CI |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 6.03 % | 5.09 % | 7.07 % | CI |
 | settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.239 us | 0.325 us | 0.192 us | CI |
 | settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.302 us | 0.395 us | 0.232 us | CI |
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.6 dB | CI |
@@ -158,9 +159,9 @@ halved the time points moved the step's gain by 0.5 dB.
 
 As committed (ngspice's trtol=1 for XSPICE decks), the step bench ran at about 8.5 s of CPU a
 simulated microsecond at tt and `cal_pass` at about 11 s (its `reltol=3e-4`), on a loaded machine.
-A `cal_pass` sample costs about 46 CPU minutes and a step corner about 44, so all of CI comes to
-about 530 CPU minutes summed over its ngspice runs: the budget of 240 is missed, and CI takes over
-an hour on 8 cores.
+In the CI run on 06e8c17 the blume configuration took 4760 s on 8 cores and `times` gave 601 CPU
+minutes for all of `.ci/run`, nearly all of it ngspice: the budget of 240 CPU minutes is missed by a
+factor of 2.5, and the 40 minutes on 8 cores by a factor of 2.
 
 
 ## Layout of the project
