@@ -13,7 +13,7 @@ VAG = 1.5
 # is a 4 s time constant), and cshunt puts 10 aF on every node, the devices' inner nodes too.
 # While an amplifier is open loop for the clock between its channel and its clamp, Newton's
 # method can need more than 100 iterations; with 100 the step was cut until the run stopped.
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=500 klu"
+OPTIONS = ".options method=gear reltol={reltol:g} rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=500 klu"
 
 # Levels above the leaf cells, included by path
 HIERARCHY = ["branches", "flip_hold", "trim_dac", "trim_bus", "controls", "sense", "blume",
@@ -105,7 +105,7 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut=
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy_includes(),
-        OPTIONS.replace("reltol=1e-3", f"reltol={reltol:g}"),
+        OPTIONS.format(reltol=reltol),
         f".include {board}",
         inputs(levels),
         logic_model(plusargs),
@@ -198,8 +198,8 @@ def report_cost(text, deck_path):
     """Print the CPU time, accepted time points and rejections from ngspice's rusage."""
     import re
     fields = {}
-    for name, key in (("cpu", r"Total analysis time \(seconds\)"), ("points", r"Transient timepoints"),
-                      ("rejected", r"Transient timepoints rejected"), ("iterations", r"Transient iterations")):
+    for name, key in (("cpu", r"Total analysis time \(seconds\)"), ("points", r"Accepted timepoints"),
+                      ("rejected", r"Rejected timepoints"), ("iterations", r"Transient iterations")):
         match = re.search(key + r"\s*=\s*([0-9.eE+-]+)", text)
         fields[name] = match.group(1) if match else "?"
     print(f"cost of {Path(deck_path).name}: {fields['cpu']} s of analysis, {fields['points']} time points, "
