@@ -27,9 +27,9 @@ RAMP_FRAMES = SYNC_FRAMES + 1 + 2 * (RAMP_SWITCH - 1)
 # Pass: the read, and one frame after the decision to show V1's trend across it
 PASS_FRAMES = DECISION_FRAME + 2
 
-# A step on channel A is 127 aC a frame. At reltol=1e-3 the same channel with the same code read
-# residuals 0.5 step apart in two runs; at 1e-4 the operating point of the fast corner failed.
-RELTOL = 3e-4
+# A step on channel A is 127 aC a frame. With ngspice's truncation tolerance for XSPICE decks,
+# reltol=1e-3 read every residual within 0.1 step of a run at 3e-4, with a third fewer time points
+RELTOL = 1e-3
 
 # V1 is read half a clock before the auto-zero sample is taken and the latch fires, two clocks
 # before P1 ends, so that neither the preamp reset's release nor the latch's kickback is in it

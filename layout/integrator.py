@@ -95,20 +95,29 @@ def pin(net, x, y, layer):
 class Mos:
     """A kit MOS with its stripes (source, drain) and finger gates given as nets."""
 
-    def __init__(self, kind, w, l, ng, stripes, gates):
+    def __init__(self, kind, w, l, ng, stripes, gates, order=None):
         self.cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         self.stripes, self.gates = stripes, gates
         self.finger = w / ng
         self.width = max(box[1][0] for box in shapes(self.cell, "activ"))
         self.terminals = list(dict.fromkeys(gates + stripes))
-        self.footprint = max(self.width + 0.4, PITCH * len(self.terminals) + 0.1)
+        # Stub positions left to right; a vss entry that is no terminal is a guard stub
+        self.order = order or self.terminals
+        if sorted(n for n in self.order if n in self.terminals) != sorted(self.terminals):
+            sys.exit(f"layout: stub order {self.order} does not hold the terminals {self.terminals}")
+        self.footprint = max(self.width + 0.4, PITCH * len(self.order) + 0.1)
 
     def place(self, x, y, stub):
         """Place the footprint's left edge at x and the active's bottom at y, with terminals up on metal stub."""
         left = x + (self.footprint - self.width) / 2
         top.add(gdstk.Reference(self.cell, (left, y)))
         w = self.finger
-        stub_x = {net: x + 0.4 + PITCH * i for i, net in enumerate(self.terminals)}
+        stub_x = {}
+        for i, net in enumerate(self.order):
+            if net in self.terminals:
+                stub_x[net] = x + 0.4 + PITCH * i
+            else:
+                pin(net, x + 0.4 + PITCH * i, y, stub)
 
         # Join gates of one net by a poly bar below (first net) or above (second net)
         polys = shapes(self.cell, "poly")
@@ -142,13 +151,16 @@ class Mos:
         return x + self.footprint
 
 
-def mos(kind, w, l, d, g, s, ng=1):
+def mos(kind, w, l, d, g, s, ng=1, order=None):
     stripes = [s if i % 2 == 0 else d for i in range(ng + 1)]
-    return Mos(kind, w, l, ng, stripes, [g] * ng)
+    return Mos(kind, w, l, ng, stripes, [g] * ng, order)
 
 
-def tgate(a, b, on, onb, wn, wp):
-    return mos("nmosHV", wn, 0.45, a, on, b), mos("pmosHV", wp, 0.4, a, onb, b)
+def tgate(a, b, on, onb, wn, wp, order=None):
+    """Both devices of a switch; order gives the stub positions, with the gate written as on."""
+    def stubs(gate):
+        return [gate if net == on else net for net in order] if order else None
+    return mos("nmosHV", wn, 0.45, a, on, b, order=stubs(on)), mos("pmosHV", wp, 0.4, a, onb, b, order=stubs(onb))
 
 
 def build():
@@ -156,10 +168,14 @@ def build():
 
     # Switches of the four channels and the clamp
     print("layout: making the kit's devices")
-    # The clamp's gate stubs run beside its out stub, with x one pitch further: a gate stub beside x
-    # put 2.7 fF more of clamp than of clampb on x, and so 9 fC into every channel each frame
-    clamp = tgate("x", "out", "clamp", "clampb", 2, 4)
-    switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4), tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2),
+    # Keep a vss guard stub between x and every stub that moves, and between a top plate and its
+    # switch's gate. The stubs run side by side for some 40 um up to the channel: unguarded, x took
+    # 7.7 fF from out, which the clamp discharges every slot (a loss of 0.2% of each channel's state
+    # a frame, read as 0.6 dB of centre gain), and each top plate took about 5 fF from each gate line
+    # of its early switch, which put a fixed charge into the channel every frame (17 mV on channel A).
+    clamp = tgate("x", "out", "clamp", "clampb", 2, 4, order=["clamp", "out", "vss", "x"])
+    switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4, order=[f"e{c}", "vss", f"x{c}", "vss", "x"]),
+                    tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2, order=[f"x{c}", f"y{c}", "rst"]),
                     tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4)] for c in CHANNELS}
 
     # Input pair interdigitated as AABBBBAA groups around shared sources, so each side has one centroid
@@ -346,13 +362,19 @@ def capacitors(capacitor, compensation, x0, y0):
         lead(plate_bottom, cx + 40.0, y0, "bottom")
 
 
-def free_x(x, side=1):
-    """Move a lead from above sideways until no other Metal5 stub or lead runs near it."""
+def free_x(x, side=None):
+    """Move a lead from above sideways until no other Metal5 stub or lead runs near it.
+
+    With no side given, take the nearest free place on either side, so that a lead stays over its plate.
+    """
     taken = [px for net_pins in pins.values() for px, _, layer in net_pins if layer == "m5"]
     # Keep 1 um, since the via pads on leads are 0.7 um wide
-    while any(abs(x - px) < 1.0 for px in taken):
-        x += side * PITCH / 2
-    return x
+    for step in range(1000):
+        for direction in ((side,) if side else (1, -1)):
+            candidate = x + direction * step * PITCH / 2
+            if not any(abs(candidate - px) < 1.0 for px in taken):
+                return candidate
+    sys.exit(f"layout: no free place for a lead near x={x:.2f}")
 
 
 def lead(net, x, plate_y, plate):

@@ -76,10 +76,11 @@ def signed_code(steps, half=False):
 
 def logic_model(plusargs):
     args = " ".join(f'"{a}"' for a in [str(vvp_path())] + plusargs)
-    # Outputs 0.7 ns after the clock, a register's clock-to-output. With the model's default of
-    # 1 ns the solver stopped now and then right at the output events (timestep too small),
-    # where the event time fell a rounding error away from an analog breakpoint.
-    return f".model logic_core d_cosim simulation=\"ivlng\" delay=0.7n sim_args=[{args}]"
+    # Outputs 0.1 ns after the clock. d_cosim issues an output at once when the solver's step ends
+    # less than this delay after the clock, and then the solver stopped at the output's instant
+    # (timestep too small): always with 1.5 ns or more, now and then with 0.7 ns. Otherwise it
+    # cuts the step back to the clock and issues the output from there, which runs through.
+    return f".model logic_core d_cosim simulation=\"ivlng\" delay=0.1n sim_args=[{args}]"
 
 
 def inputs(levels):
