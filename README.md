@@ -51,56 +51,51 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-06e8c17 (this cut's circuit and settings; its blume configuration ended FAIL only because the two
-calibration rows, listed in `signoff/pending` after it, had errors; with the list as committed every
-failing item is open); `sim` is `signoff sim signoff/blume.toml
-BENCH --corner C` in the same session on the same circuit and settings; `sim, before` marks a run
-made before the shifters' input inverters became thin-oxide devices.
+d60eaa4 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`); `crossings` is
+`make crossings` on commit 06e8c17, before the core's guard stubs (`doc/crossings.md`).
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
-| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.596 dB (missed) | | | CI |
-| function | the same at every corner | 1.0 dB | 0.596 dB | 0.517 dB | 0.686 dB | CI |
-| step_centre (own) | worst fitted centre error | 3 % | 3.02 % (missed) | 1.92 % | 4.27 % (missed) | CI |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 6.03 % | 5.09 % | 7.07 % | CI |
-| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.239 us | 0.325 us | 0.192 us | CI |
-| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.302 us | 0.395 us | 0.232 us | CI |
-| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.6 dB | CI |
-| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.6 dB | CI |
-| core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.329 us | 0.429 us | 0.251 us | CI (integrator) |
-| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8, second attempt) | no figure (missed) | CI |
-| cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in samples 1, 3 and 4; samples 2 and 5 gave no figure (missed) | | | CI |
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.134 dB | | | CI |
+| function | the same at every corner | 1.0 dB | 0.134 dB | 0.102 dB | 0.136 dB | CI |
+| step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.89 % | 0.58 % | CI |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.92 % | 0.51 % | 0.92 % | CI |
+| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.326 us | 0.193 us | CI |
+| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.303 us | 0.396 us | 0.233 us | CI |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.0 dB | -103.2 dB | -104.8 dB | CI |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -106.9 dB | -106.1 dB | -107.7 dB | CI |
+| core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.330 us | 0.430 us | 0.252 us | CI (integrator) |
+| cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8) | 1 (8 of 8) | CI |
+| cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in every sample | | | CI |
 | comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
-| comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample (offset -2.3 to 25.5 uV) | | | CI |
+| comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | CI |
 | stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
-| startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.45 us (crossing tt_wcs) | 0.54 us | 0.68 us (crossing ff_hot_low) | crossings |
+| startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | CI |
 | supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.467 mA | 0.412 mA | 0.537 mA | CI |
 
-The step's gain and centre rows missed in this cut: every channel lost about 0.6 dB of centre gain
-and gained 6 % of bandwidth against the first cut (`doc/notes/centre-gain.md`). In CI the calibration
-pass at tt read every channel right with left residuals between 0.53 and 0.96 step, each within
-0.04 step of its prediction, and one-time steps after the auto-zero and decision frames of at most
-about 12 uV; samples 1, 3 and 4 and the slow corner did the same. At the fast corner and in samples 2 and 5 a pass stopped
-with "timestep too small" at a driver's edge in both of its attempts, so those runs gave no
-figure (`doc/notes/solver-stops.md`). The comparator's offset referred to V1 was 10.4 uV at tt, 20.6 uV slow and -2.3 uV fast, -2.3 to
-25.5 uV over its 10 samples, and 99 uV at the ff, 85 C, 3.0 V crossing.
+Every whole-circuit run of that CI run started and finished on its first attempt. The
+calibration pass read all 64 decisions right (three corners and five samples, both polarities),
+with left residuals between 0.51 and 0.98 step and one-time steps after the auto-zero and
+decision frames of at most 13.9 uV. The comparator's offset referred to V1 was 10.4 uV at tt.
 
-Each channel's output offset in normal operation at zero trim (from the step runs, `sim` at tt)
-beside the residual that calibration mode reads (the `cal_pass` ramp at tt):
+Each channel's output offset in normal operation at zero trim (the step bench) beside the
+residual that calibration mode reads (the `cal_pass` ramp), both from CI:
 
-| Channel | Normal mode, zero trim | Calibration mode |
-|---|---|---|
-| A | +17.1 mV | +6.10 steps |
-| B | +5.05 mV | +3.79 steps |
-| C | +1.44 mV | +1.53 steps |
-| D | +0.76 mV | +0.92 steps |
+| Channel | tt: normal | tt: calibration | slow: normal | slow: calibration | fast: normal | fast: calibration |
+|---|---|---|---|---|---|---|
+| A | -10.68 mV | -8.67 steps | -6.49 mV | -4.65 steps | -15.94 mV | -13.98 steps |
+| B | -5.71 mV | -4.85 steps | -3.59 mV | -2.78 steps | -8.42 mV | -7.57 steps |
+| C | -2.12 mV | -1.89 steps | -1.35 mV | -1.16 steps | -3.07 mV | -2.84 steps |
+| D | -1.05 mV | -0.97 steps | -0.69 mV | -0.60 steps | -1.52 mV | -1.43 steps |
 
-A step is 1 mV at the output, so on channel A the two modes differ by about 11 mV: the code that
-calibration finds does not null channel A's offset in normal operation. The step bench runs at
-`reltol=1e-3`, so read its offsets to about 1 mV.
+A step is 1 mV at the output, so the two modes now differ by at most 2 mV (channel A). Channel
+A's normal-mode offset at the fast corner is just outside the trim range of +/-15 mV. The offset
+comes from the extracted core, about 1.4 fC a frame at tt against the schematic core's 0.3 mV, and
+its source is not found yet (`doc/notes/centre-gain.md`). The step bench runs at `reltol=1e-3`,
+so read its offsets to about 1 mV.
 
-The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
-met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
+The crossings of the corner ranges, run once outside CI before the core's guard stubs, are in
+`doc/crossings.md`; every block met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
 
 ![Step response of the four channels at tt](doc/step_tt.png)
 
@@ -112,8 +107,13 @@ inputs at VAG and the comparator's selects open; the whole circuit has an operat
 corner. The four trim DACs share one 5-bit bottom-plate bus. Every comparator read ends a clock
 before INT1's channel switches open. C3's calibration gate equals its normal one. The level
 shifters' input inverters are thin-oxide devices, as in the logic. The integrator core is drawn
-and simulated from its extraction in both integrators. `doc/design_review.rst` holds the review
-of the first cut and of these changes, and `doc/notes/` one note for each design failure met.
+and simulated from its extraction in both integrators. In the core's layout, x and every top
+plate keep a vss guard stub between themselves and any stub that moves, which gave back the 0.6 dB
+of centre gain that the first drawn core had lost (`doc/notes/centre-gain.md`). The logic's
+outputs come 0.1 ns after the clock, which ended the solver stops at logic edges
+(`doc/notes/solver-stops.md`), and the calibration pass runs at `reltol=1e-3`
+(`doc/notes/cal-pass-accuracy.md`). `doc/design_review.rst` holds the review of the first cut and
+of these changes, and `doc/notes/` one note for each design failure met.
 
 ## How the figures are measured
 
@@ -127,9 +127,8 @@ The `cal_pass` bench runs on the INT1 half. A ramp of two frames with no trim an
 steps reads each channel's residual and the DAC's own step from V1's steady slope, leaving out
 the frame after the auto-zero frame. Two parallel runs then leave about +0.75 and -0.75 step on
 every channel; each read is judged against V1's own change from the auto-zero instant to the
-decision, and a read whose left residual is outside 0.25 to 1.25 steps fails the bench. It runs at
-`reltol=3e-4`, the other whole-circuit benches at `reltol=1e-3` (see
-`doc/notes/cal-pass-accuracy.md`).
+decision, and a read whose left residual is outside 0.25 to 1.25 steps fails the bench. Every
+whole-circuit bench runs at `reltol=1e-3` (see `doc/notes/cal-pass-accuracy.md`).
 
 The `settle` bench holds each integrating phase for 3 us, reads the error at 1 us against the held
 value and takes the last exit from the 1 mV band; the `core` bench does the same on the extracted
@@ -157,11 +156,18 @@ of a slot's time points fall in each of them; the other 26 clock periods take ab
 target of 4 s of CPU a simulated microsecond is not met: the truncation tolerance that would have
 halved the time points moved the step's gain by 0.5 dB.
 
-As committed (ngspice's trtol=1 for XSPICE decks), the step bench ran at about 8.5 s of CPU a
-simulated microsecond at tt and `cal_pass` at about 11 s (its `reltol=3e-4`), on a loaded machine.
-In the CI run on 06e8c17 the blume configuration took 4760 s on 8 cores and `times` gave 601 CPU
-minutes for all of `.ci/run`, nearly all of it ngspice: the budget of 240 CPU minutes is missed by a
-factor of 2.5, and the 40 minutes on 8 cores by a factor of 2.
+As committed (ngspice's trtol=1 for XSPICE decks, logic outputs 0.1 ns after the clock), the
+`idd` bench at tt took 172.9 s of analysis for its 24.5 us (7.1 s a microsecond, 10147 accepted
+and 3850 rejected points) on a lightly loaded machine, about as many points as with 0.7 ns.
+`cal_pass` at `reltol=1e-3` took about a third fewer time points than at `reltol=3e-4` (25149
+against 36494 for the ramp at tt). A step bench of one 1 V step, with the offset taken from the
+fit's constant term, was tried to halve the step's cost and given up: channel A's offset settles
+over about 26 frames, and in 16 frames its rise was read as the poles (2.6 dB of gain error).
+
+In the CI run on d60eaa4 the blume configuration took 2622 s on 8 cores, `.ci/run` 45 minutes,
+and `times` gave 318 CPU minutes for all of `.ci/run`, nearly all of it ngspice (601 minutes and
+83 minutes on 06e8c17). The budget of 240 CPU minutes is missed by a third, and the 40 minutes on
+8 cores by 5 minutes.
 
 
 ## Layout of the project
