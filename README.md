@@ -156,9 +156,11 @@ of a slot's time points fall in each of them; the other 26 clock periods take ab
 target of 4 s of CPU a simulated microsecond is not met: the truncation tolerance that would have
 halved the time points moved the step's gain by 0.5 dB.
 
-As committed (ngspice's trtol=1 for XSPICE decks, logic outputs 0.1 ns after the clock), the
-`idd` bench at tt took 172.9 s of analysis for its 24.5 us (7.1 s a microsecond, 10147 accepted
-and 3850 rejected points) on a lightly loaded machine, about as many points as with 0.7 ns.
+In the CI run on d60eaa4 (ngspice's trtol=1 for XSPICE decks, logic outputs 0.1 ns after the
+clock, 8 cores with up to 16 runs at once) the `idd` bench at tt took 192.7 s of analysis for its
+24.5 us (7.9 s a microsecond, 10313 accepted and 3935 rejected points), each step run at tt about
+1010 s for 144 us (7.0 s a microsecond), and the calibration pass at tt 301 s for its 56 us ramp
+and 1170 s for each 96 us pass, which shared the machine with 15 other runs.
 `cal_pass` at `reltol=1e-3` took about a third fewer time points than at `reltol=3e-4` (25149
 against 36494 for the ramp at tt). A step bench of one 1 V step, with the offset taken from the
 fit's constant term, was tried to halve the step's cost and given up: channel A's offset settles
