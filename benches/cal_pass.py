@@ -28,7 +28,8 @@ RAMP_FRAMES = SYNC_FRAMES + 1 + 2 * (RAMP_SWITCH - 1)
 PASS_FRAMES = DECISION_FRAME + 2
 
 # A step on channel A is 127 aC a frame. With ngspice's truncation tolerance for XSPICE decks,
-# reltol=1e-3 read every residual within 0.1 step of a run at 3e-4, with a third fewer time points
+# reltol=1e-3 read every residual within 0.1 step of a run at 3e-4 (tt and one mismatch sample),
+# with a third fewer time points
 RELTOL = 1e-3
 
 # V1 is read half a clock before the auto-zero sample is taken and the latch fires, two clocks

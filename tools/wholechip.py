@@ -78,8 +78,8 @@ def logic_model(plusargs):
     args = " ".join(f'"{a}"' for a in [str(vvp_path())] + plusargs)
     # Outputs 0.1 ns after the clock. d_cosim issues an output at once when the solver's step ends
     # less than this delay after the clock, and then the solver stopped at the output's instant
-    # (timestep too small): always with 1.5 ns or more, now and then with 0.7 ns. Otherwise it
-    # cuts the step back to the clock and issues the output from there, which runs through.
+    # (timestep too small): in every fast-corner ramp tried with 1.5 ns or more, now and then with
+    # 0.7 ns. Otherwise it cuts the step back to just after the clock and issues the output from there.
     return f".model logic_core d_cosim simulation=\"ivlng\" delay=0.1n sim_args=[{args}]"
 
 
