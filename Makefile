@@ -5,7 +5,7 @@ CONFIG := signoff/blume.toml
 STEP_OUT := build/step
 STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all deps rtl step test signoff gmid comparator crossings layout layout_png clean
+.PHONY: all deps rtl step test signoff gmid comparator crossings whole_pass layout layout_png clean
 
 all: deps step
 
@@ -51,7 +51,11 @@ comparator:
 
 # Each block's shortest bench at the crossings of the corner ranges, once, outside CI
 crossings: layout
-	signoff sim -j 2 --out build/crossings benches/crossings.toml stab startup comparator core level_up trim_dac
+	signoff sim -j 2 --out build/crossings benches/crossings.toml stab startup comparator core powerup level_up trim_dac
+
+# The calibration pass on the whole circuit at tt, once, outside CI, beside CI's INT1 half
+whole_pass: rtl layout
+	signoff sim -j 2 --out build/whole_pass benches/whole_pass.toml cal_pass
 
 # Draw the integrator core, its LVS netlist, and its extraction with each transistor's fingers
 # merged, which the whole-circuit benches simulate

@@ -53,11 +53,11 @@ def code_for(trim):
         ((trim < 0) << 5)
 
 
-def write_deck(env, name, plusargs, frames):
+def write_deck(env, name, plusargs, frames, dut):
     stop_us = RELEASE_CYCLES * 0.0625 + frames * 8 + 0.3
     path = Path(env["SIGNOFF_DIR"]) / f"{name}.sp"
     path.write_text(wc.deck("Blume calibration pass", env, {}, plusargs, SAVES, SAVES, stop_us,
-                            f"{name}_waves.txt", dut="blume_int1", reltol=RELTOL))
+                            f"{name}_waves.txt", dut=dut, reltol=RELTOL))
     return path
 
 
@@ -77,6 +77,11 @@ def read_v1(folder, name, frames, vdd):
 
 
 def main():
+    # Run the INT1 half, or with --whole the whole circuit, against which the half was checked once
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--whole"]):
+        raise wc.BenchError(f"unknown arguments {' '.join(arguments)}; the only option is --whole")
+    dut = "blume" if arguments else "blume_int1"
     env = wc.environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
@@ -87,7 +92,7 @@ def main():
     print("ramp: residual and DAC step", flush=True)
     zero = [0, 0, 0, 0]
     ramp = [wc.signed_code(RAMP_TRIM)] * 4
-    path = write_deck(env, "ramp", logic_plusargs(zero, ramp, AZ_FRAME + RAMP_SWITCH), RAMP_FRAMES)
+    path = write_deck(env, "ramp", logic_plusargs(zero, ramp, AZ_FRAME + RAMP_SWITCH), RAMP_FRAMES, dut)
     attempts = max(attempts, wc.run_ngspice(path))
     _, _, v1 = read_v1(folder, "ramp", RAMP_FRAMES, vdd)
     residual, step = {}, {}
@@ -106,7 +111,7 @@ def main():
     paths = {}
     for sign, tag in ((1, "pos"), (-1, "neg")):
         codes = [code_for(trims[sign][c]) for c in wc.CHANNELS]
-        paths[sign] = write_deck(env, f"pass_{tag}", logic_plusargs(codes), PASS_FRAMES)
+        paths[sign] = write_deck(env, f"pass_{tag}", logic_plusargs(codes), PASS_FRAMES, dut)
     attempts = max(attempts, wc.run_ngspice_parallel(list(paths.values())))
 
     right, failures, worst_step = 0, [], 0.0

@@ -14,6 +14,13 @@ xlu_cal cal h_cal hb_cal vddd vdd vss level_up
 xlu_reset_n reset_n h_reset_n hb_reset_n vddd vdd vss level_up
 xlu_clamp1_n clamp1_n h_clamp1_n hb_clamp1_n vddd vdd vss level_up
 xlu_clamp2_n clamp2_n h_clamp2_n hb_clamp2_n vddd vdd vss level_up
+* Hold reset and both clamps on while the logic supply is low, so that both amplifiers are in
+* feedback whatever state the other shifters power up in. Each pull-down beats the shifter's
+* 0.5u/1u load by about ten times and is off once the logic supply is up.
+xpor vddd por vdd vss por
+xhold_reset h_reset_n por vss vss sg13_hv_nmos w=1u l=0.45u
+xhold_clamp1 h_clamp1_n por vss vss sg13_hv_nmos w=1u l=0.45u
+xhold_clamp2 h_clamp2_n por vss vss sg13_hv_nmos w=1u l=0.45u
 xlu_p1_a p1_a h_p1_a hb_p1_a vddd vdd vss level_up
 xlu_p1_b p1_b h_p1_b hb_p1_b vddd vdd vss level_up
 xlu_p1_c p1_c h_p1_c hb_p1_c vddd vdd vss level_up

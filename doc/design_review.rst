@@ -236,17 +236,20 @@ part in them.
        and the INT2 branches' currents on the bias and VAG during a decision of about 30 uV.
      - medium
      - Not changed. In calibration C3 samples VAG through its calibration gate, so no signal of
-       INT2 reaches INT1, and the bench's supplies are ideal. A whole-circuit calibration pass at
-       tt beside the INT1 half is the check, and it has not been run yet.
-     - pending: one whole-circuit pass at tt against the INT1 half
+       INT2 reaches INT1, and the bench's supplies are ideal. The whole circuit's pass at tt
+       read every residual within 0.04 step of the INT1 half's, each one-time step within
+       1 uV, and all 8 signs right (``doc/notes/int1-half-check.md``).
+     - ``make whole_pass`` once, outside CI, beside ``cal_pass`` of CI's run at tt
    * - 24
      - All-low is safe only with the 1.2 V supply up: with 3.3 V up first, each cross-coupled
        level shifter keeps whatever state it powers up in, so a clamp can start open while two
        channel switches start closed.
      - low
-     - Not changed yet. A level shifter with a weak keeper on its safe side, or a 3.3 V
-       power-on reset on the drivers, would close it.
-     - pending: a power-up bench with the 1.2 V supply delayed, at the slow and fast corners
+     - A 3.3 V power-on hold (``cells/por.sp``) forces the reset and both clamp shifters to
+       their safe state while the logic supply is low, so both amplifiers are in feedback
+       whatever state the other shifters start in (``doc/notes/power-up-late-logic.md``).
+     - ``powerup`` at tt, slow and fast with 1 us and 1 ms ramps: the 1.2 V supply 10 us late,
+       a release, then a failure of the logic supply
 
 The reviewer found these sound: the shared bus's charge argument for a negative code on A
 followed by a positive one on B and for a code change, the reset release sequence, the read

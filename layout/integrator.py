@@ -173,10 +173,14 @@ def build():
     # 7.7 fF from out, which the clamp discharges every slot (a loss of 0.2% of each channel's state
     # a frame, read as 0.6 dB of centre gain), and each top plate took about 5 fF from each gate line
     # of its early switch, which put a fixed charge into the channel every frame (17 mV on channel A).
-    clamp = tgate("x", "out", "clamp", "clampb", 2, 4, order=["clamp", "out", "vss", "x"])
+    # Guard out the same way: out is open loop between a channel's early edge and the clamp, and
+    # each late or clamp gate line beside it coupled 5.7 fF to out against 3.0 fF for its
+    # complement, which left about 0.9 fC in every channel each slot (7 steps on channel A)
+    clamp = tgate("x", "out", "clamp", "clampb", 2, 4, order=["clamp", "vss", "out", "vss", "x"])
     switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4, order=[f"e{c}", "vss", f"x{c}", "vss", "x"]),
                     tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2, order=[f"x{c}", f"y{c}", "rst"]),
-                    tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4)] for c in CHANNELS}
+                    tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4, order=[f"l{c}", "vss", f"y{c}", "vss", "out"])]
+                for c in CHANNELS}
 
     # Input pair interdigitated as AABBBBAA groups around shared sources, so each side has one centroid
     group_stripes = ["tail", "f1", "tail", "f2", "tail", "f2", "tail", "f1"]

@@ -40,8 +40,10 @@ two commands do all the set-up:
 
 Other targets: `make signoff` runs both configurations whole, `make layout` draws and extracts the
 integrator core, `make layout_png` redraws `doc/integrator_layout.png`, `make gmid` sweeps the kit's
-gm/ID tables and `make comparator` runs the comparator's bench with its mismatch samples. `bash
-.ci/run` is what CI runs.
+gm/ID tables, `make comparator` runs the comparator's bench with its mismatch samples, `make
+crossings` runs each block's shortest bench at the crossings of the corner ranges
+(`doc/crossings.md`) and `make whole_pass` runs the calibration pass on the whole circuit at tt
+(`doc/notes/int1-half-check.md`). `bash .ci/run` is what CI runs.
 
 ## Results
 
@@ -112,8 +114,14 @@ plate keep a vss guard stub between themselves and any stub that moves, which ga
 of centre gain that the first drawn core had lost (`doc/notes/centre-gain.md`). The logic's
 outputs come 0.1 ns after the clock, which ended the solver stops at logic edges
 (`doc/notes/solver-stops.md`), and the calibration pass runs at `reltol=1e-3`
-(`doc/notes/cal-pass-accuracy.md`). `doc/design_review.rst` holds the review of the first cut and
-of these changes, and `doc/notes/` one note for each design failure met.
+(`doc/notes/cal-pass-accuracy.md`). The core's out is guarded like x: the late switches' and the
+clamp's gate lines beside it had put about 0.9 fC into every channel each slot, most of the
+extracted core's offset (`doc/notes/out-coupling-offset.md`). A power-on hold (`cells/por.sp`)
+keeps reset and both clamps on while the 1.2 V logic supply is low or fails, which the `powerup`
+bench checks (`doc/notes/power-up-late-logic.md`). One calibration pass on the whole circuit read
+every residual within 0.04 step of the INT1 half that CI runs (`doc/notes/int1-half-check.md`).
+`doc/design_review.rst` holds the review of the first cut and of these changes, and `doc/notes/`
+one note for each design failure met.
 
 ## How the figures are measured
 
@@ -165,6 +173,15 @@ and 1170 s for each 96 us pass, which shared the machine with 15 other runs.
 against 36494 for the ramp at tt). A step bench of one 1 V step, with the offset taken from the
 fit's constant term, was tried to halve the step's cost and given up: channel A's offset settles
 over about 26 frames, and in 16 frames its rise was read as the poles (2.6 dB of gain error).
+
+Three more settings were tried on the work tree of d69c697, one run each, and given up. The
+`idd` bench at tt took 49836 Newton iterations (155.9 s) as it stands, 48985 with a maximum step
+of 60 ns in place of 20 ns, and the same 49836 with Gear of order 3, which ngspice did not use.
+Trapezoidal integration took 21% fewer iterations in the step runs at tt and 20% fewer in the
+calibration pass at fast, but it moved channel A's gain error from 0.134 to 0.091 dB, its centre
+from 999 to 993 Hz and its offset from -10.68 to -11.09 mV, moved the fast ramp's residuals by up
+to 0.15 step, and left 114 to 191 logic time reversals in each run, more than the 100 that the
+benches accept (Gear: at most 91).
 
 In the CI run on d60eaa4 the blume configuration took 2622 s on 8 cores, `.ci/run` 45 minutes,
 and `times` gave 318 CPU minutes for all of `.ci/run`, nearly all of it ngspice (601 minutes and

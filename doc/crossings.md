@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on commit 61ce2c5; the `level_up` and `comparator` rows were run again on commit bf5d6b7, after the shifters' input inverters and the comparator's output inverter became thin-oxide devices.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on the work tree of d69c697 with the power-on hold of the controls added (the commit that adds `cells/por.sp`), after the core's guard stubs.
 
 | Corner | Process | Supply, logic supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -15,10 +15,11 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | `startup`, settle after a 1 us ramp (1 ms ramp: 0) | 20 us | 0.54 | 0.68 | 0.45 | 0.52 |
 | `comparator`, right reads of 12 | 12 | 12 | 12 | 12 | 12 |
 | `comparator`, offset referred to V1 | (none) | 20.6 uV | 99.2 uV | 9.5 uV | 11.2 uV |
-| `core`, settling to 0.1% of 1 V (extracted) | 1 us | 0.428 | 0.257 | 0.393 | 0.266 |
+| `core`, settling to 0.1% of 1 V (extracted) | 1 us | 0.429 | 0.258 | 0.394 | 0.267 |
+| `powerup`, reset and clamp taps safe with the 1.2 V supply late and failed (1 us ramp) | 2.7 V | 3.0 | 3.0 | 3.3 | 3.3 |
 | `level_up`, shifter and driver delay | 20 ns | 13.4 | 13.7 | 13.2 | 11.6 |
 | `level_up`, late tap after early tap | 3 ns | 11.8 | 12.6 | 12.2 | 10.6 |
 | `trim_dac`, channel D's unit on V1 | 250 to 290 uV | 270.3 | 271.5 | 270.3 | 271.6 |
-| `trim_dac`, 8-unit capacitor against the unit | 7.84 to 8.16 | 7.970 | 7.945 | 7.970 | 7.941 |
+| `trim_dac`, 8-unit capacitor against the unit | 7.84 to 8.16 | 7.969 | 7.945 | 7.969 | 7.941 |
 
 Every block works and meets its row at every crossing. The comparator's offset at ff, 85 C and 3.0 V is 99 uV, five times that of the other corners and above the 30 uV systematic budget of the plan, while every read stayed right. The `level_up` and `trim_dac` benches are block benches of this page only: the shifter with one driver loaded like a channel's switches at the lowest logic supply, and channel D's DAC on the shared trim bus into an amplifier with a 4 pF capacitor in its feedback.

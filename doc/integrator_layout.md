@@ -10,7 +10,7 @@ The NMOS row sits on a substrate tie at the bottom, and the PMOS row above it sh
 
 The four 4 pF integrating capacitors form a 2x2 square with A and C on one diagonal and B and D on the other. A cross of Metal5 and TopMetal1 tied to vss runs between them, with strips of both metals outside the lower pair, where the upper pair's leads pass. The two Miller capacitors of the amplifier sit to the right.
 
-Each channel's three switches sit below that channel's leads, between guard stubs of vss and vdd, and each plate's track runs between two vss tracks. The stubs of one device run side by side for about 40 um up to the channel, so x and every top plate keep a vss stub between themselves and any stub that moves: the early switch's stubs run gate, vss, top plate, vss, x, and the clamp's run gate, out, vss, x. The input pair is one 40-finger device interdigitated in groups of AABBBBAA around shared sources, so that both halves have the same centroid. Each matched pair of the mirrors and folding sources (xtop, xcp, xcn, xbot) stands side by side in the same orientation.
+Each channel's three switches sit below that channel's leads, between guard stubs of vss and vdd, and each plate's track runs between two vss tracks. The stubs of one device run side by side for about 40 um up to the channel, so x and every top plate keep a vss stub between themselves and any stub that moves: the early switch's stubs run gate, vss, top plate, vss, x, the late switch's gate, vss, bottom plate, vss, out, and the clamp's gate, vss, out, vss, x. The input pair is one 40-finger device interdigitated in groups of AABBBBAA around shared sources, so that both halves have the same centroid. Each matched pair of the mirrors and folding sources (xtop, xcp, xcn, xbot) stands side by side in the same orientation.
 
 ## Ports
 
@@ -45,4 +45,4 @@ The figures below come from `signoff run signoff/integrator.toml` on the guarded
 
 The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 21 to 27 fF between its own two plates beside the cap_cmim device. No mismatch run was simulated on the core. The crossings of the corner ranges are in `doc/crossings.md`.
 
-The clamp's gate stubs first ran beside its x stub, which put 9 fC into every channel's capacitor each frame. Without the guard stubs, x then still took 7.7 fF from out and 5.5 fF from the reset line, and each top plate about 5 fF from each gate line of its early switch. Out to x is a loss that the clamp discharges every slot, and it cost every channel 0.6 dB of centre gain in the whole circuit (`doc/notes/centre-gain.md`). With the guards, out couples 0.95 fF to x, the reset lines 0.1 fF, and each early switch's gate lines 0.17 and 0.25 fF to its top plate. x carries 117 fF and each top plate about 51 fF to vss, which the core's settling absorbs. For the whole-circuit benches, `layout/merge_fingers.py` joins the extraction's 104 transistors (one for each finger) into the schematic's 47 devices with the same total widths, junction areas and finger counts, and keeps every extracted capacitor; `make layout` writes that netlist, and `signoff/blume.toml` names it as the integrator's extraction.
+The clamp's gate stubs first ran beside its x stub, which put 9 fC into every channel's capacitor each frame. Without the guard stubs, x then still took 7.7 fF from out and 5.5 fF from the reset line, and each top plate about 5 fF from each gate line of its early switch. Out to x is a loss that the clamp discharges every slot, and it cost every channel 0.6 dB of centre gain in the whole circuit (`doc/notes/centre-gain.md`). With the guards, out couples 0.95 fF to x, the reset lines 0.1 fF, and each early switch's gate lines 0.17 and 0.25 fF to its top plate. The late switches' and the clamp's gate lines first coupled 5.7 fF each to out against 3.0 fF for their complements, which left about 0.9 fC in every channel each slot; with out between vss stubs they couple 0.19 to 0.28 fF, and each bottom plate 0.8 fF to out instead of 8.6 fF. x carries 117 fF, out 77 fF and each top plate about 51 fF to vss, which the core's settling absorbs. For the whole-circuit benches, `layout/merge_fingers.py` joins the extraction's 104 transistors (one for each finger) into the schematic's 47 devices with the same total widths, junction areas and finger counts, and keeps every extracted capacitor; `make layout` writes that netlist, and `signoff/blume.toml` names it as the integrator's extraction.

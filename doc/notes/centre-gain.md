@@ -6,4 +6,4 @@ The same bench at tt with the schematic core (`signoff sim --schematic`) read 0.
 
 The stubs of x and out ran side by side for about 40 um from the clamp up to the channel. The layout script now puts a vss guard stub between x and every stub that moves (`doc/integrator_layout.md`), and out couples 0.95 fF to x. On that layout the step bench at tt read 0.114 dB, 0.58% and 0.61% (`signoff sim` in the work tree, extracted core).
 
-The same guards took the early switches' gate lines off the top plates (about 5 fF each before, 0.17 and 0.25 fF now). The normal-mode output offset at zero trim moved from +17.1 mV to -10.7 mV on channel A at tt, so a fixed charge of about 1.4 fC a frame still reaches INT1's summing node from the extracted core against the schematic's 0.3 mV. Its source is not found yet; it is within the trim range of +/-15 mV.
+The same guards took the early switches' gate lines off the top plates (about 5 fF each before, 0.17 and 0.25 fF now). The normal-mode output offset at zero trim moved from +17.1 mV to -10.7 mV on channel A at tt, so a fixed charge of about 1.4 fC a frame still reaches INT1's summing node from the extracted core against the schematic's 0.3 mV. Its source was the late switches' and the clamp's gate lines beside out, now guarded as well (`doc/notes/out-coupling-offset.md`).
