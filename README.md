@@ -53,19 +53,19 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-d60eaa4 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`); `crossings` is
-`make crossings` on commit 06e8c17, before the core's guard stubs (`doc/crossings.md`).
+86fd983 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`); `crossings` is
+`make crossings` on the work tree before that commit's guards around out (`doc/crossings.md`).
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
-| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.134 dB | | | CI |
-| function | the same at every corner | 1.0 dB | 0.134 dB | 0.102 dB | 0.136 dB | CI |
-| step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.89 % | 0.58 % | CI |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.92 % | 0.51 % | 0.92 % | CI |
-| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.326 us | 0.193 us | CI |
-| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.303 us | 0.396 us | 0.233 us | CI |
-| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.0 dB | -103.2 dB | -104.8 dB | CI |
-| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -106.9 dB | -106.1 dB | -107.7 dB | CI |
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.078 dB | | | CI |
+| function | the same at every corner | 1.0 dB | 0.078 dB | 0.089 dB | 0.120 dB | CI |
+| step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.81 % | 0.58 % | CI |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.40 % | 0.30 % | 0.72 % | CI |
+| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.327 us | 0.195 us | CI |
+| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.304 us | 0.397 us | 0.234 us | CI |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.9 dB | CI |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.9 dB | CI |
 | core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.330 us | 0.430 us | 0.252 us | CI (integrator) |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8) | 1 (8 of 8) | CI |
 | cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in every sample | | | CI |
@@ -73,31 +73,32 @@ d60eaa4 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`);
 | comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | CI |
 | stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
 | startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | CI |
-| supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.467 mA | 0.412 mA | 0.537 mA | CI |
+| supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.468 mA | 0.414 mA | 0.538 mA | CI |
+| powerup (own) | reset and clamp taps safe with the 1.2 V supply late, then failed (1 us and 1 ms ramps) | 2.7 V | 3.3 V | 3.0 V | 3.6 V | CI |
 
 Every whole-circuit run of that CI run started and finished on its first attempt. The
 calibration pass read all 64 decisions right (three corners and five samples, both polarities),
-with left residuals between 0.51 and 0.98 step and one-time steps after the auto-zero and
-decision frames of at most 13.9 uV. The comparator's offset referred to V1 was 10.4 uV at tt.
+with left residuals between 0.53 and 0.97 step and one-time steps after the auto-zero and
+decision frames of at most 13.4 uV. The comparator's offset referred to V1 was 10.4 uV at tt.
 
 Each channel's output offset in normal operation at zero trim (the step bench) beside the
 residual that calibration mode reads (the `cal_pass` ramp), both from CI:
 
 | Channel | tt: normal | tt: calibration | slow: normal | slow: calibration | fast: normal | fast: calibration |
 |---|---|---|---|---|---|---|
-| A | -10.68 mV | -8.67 steps | -6.49 mV | -4.65 steps | -15.94 mV | -13.98 steps |
-| B | -5.71 mV | -4.85 steps | -3.59 mV | -2.78 steps | -8.42 mV | -7.57 steps |
-| C | -2.12 mV | -1.89 steps | -1.35 mV | -1.16 steps | -3.07 mV | -2.84 steps |
-| D | -1.05 mV | -0.97 steps | -0.69 mV | -0.60 steps | -1.52 mV | -1.43 steps |
+| A | -2.36 mV | -3.12 steps | +0.84 mV | +0.12 steps | -6.71 mV | -7.79 steps |
+| B | -1.38 mV | -1.73 steps | +0.15 mV | -0.10 steps | -3.68 mV | -4.09 steps |
+| C | -0.68 mV | -0.71 steps | -0.10 mV | -0.15 steps | -1.46 mV | -1.53 steps |
+| D | -0.27 mV | -0.31 steps | -0.00 mV | -0.04 steps | -0.65 mV | -0.69 steps |
 
-A step is 1 mV at the output, so the two modes now differ by at most 2 mV (channel A). Channel
-A's normal-mode offset at the fast corner is just outside the trim range of +/-15 mV. The offset
-comes from the extracted core, about 1.4 fC a frame at tt against the schematic core's 0.3 mV, and
-its source is not found yet (`doc/notes/centre-gain.md`). The step bench runs at `reltol=1e-3`,
-so read its offsets to about 1 mV.
+A step is 1 mV at the output, so the two modes differ by at most 1.1 mV (channel A at fast), and
+every offset lies well inside the trim range of +/-15 mV. With out guarded in the core's layout,
+channel A's offset at tt fell from -10.68 mV to -2.36 mV (`doc/notes/out-coupling-offset.md`).
+The step bench runs at `reltol=1e-3`, so read its offsets to about 0.5 mV (trapezoidal
+integration read channel A's 0.4 mV apart from Gear's).
 
-The crossings of the corner ranges, run once outside CI before the core's guard stubs, are in
-`doc/crossings.md`; every block met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
+The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
+met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
 
 ![Step response of the four channels at tt](doc/step_tt.png)
 
@@ -144,8 +145,8 @@ core alone. The comparator bench drives V1 and its VAG twin through the chip's o
 
 ## Simulation cost
 
-The whole circuit has 686 MOS devices, 70 cap_cmim and 9 rppd (the first cut had 770 MOS), and
-its INT1 half 585 MOS. The integrator core's extraction has 104 transistors, one for each finger;
+The whole circuit has 695 MOS devices, 70 cap_cmim and 9 rppd (the first cut had 770 MOS; the
+power-on hold added 9), and its INT1 half 594 MOS. The integrator core's extraction has 104 transistors, one for each finger;
 `layout/merge_fingers.py` joins them into the schematic's 47 devices with the same widths, junction
 areas and finger counts, and keeps every extracted capacitor.
 
@@ -185,9 +186,12 @@ benches accept (Gear: at most 91).
 
 In the CI run on d60eaa4 the blume configuration took 2622 s on 8 cores, `.ci/run` 45 minutes,
 and `times` gave 318 CPU minutes for all of `.ci/run`, nearly all of it ngspice (601 minutes and
-83 minutes on 06e8c17). The budget of 240 CPU minutes is missed by a third, and the 40 minutes on
-8 cores by 5 minutes.
-
+83 minutes on 06e8c17); on d69c697, 2762 s and 332 CPU minutes. In the CI run on 86fd983 the blume
+configuration took 3626 s and `times` gave 437 CPU minutes, with the same Newton iterations in
+every run as before (for example 214269 against 215874 in the positive pass at tt). This machine
+had become slower: the same `idd` deck took 155.9 s at 16:15 and 253.6 s at 18:25 that day, each
+time with no other run beside it. The budget of 240 CPU minutes and the 40 minutes on 8 cores are
+missed, and `ci-cpu-budget` in `signoff/pending` says so.
 
 ## Layout of the project
 

@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on the work tree of d69c697 with the power-on hold of the controls added (the commit that adds `cells/por.sp`), after the core's guard stubs.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossings` (`signoff sim benches/crossings.toml`) on the schematic, with the integrator core from its extraction. The figures below come from that run on the work tree of d69c697 with the power-on hold of the controls added, after the guard stubs around x and before those around out (both came in 86fd983). Only the `core` row depends on the core's layout; on the final layout it read 0.330, 0.430 and 0.252 us at tt, slow and fast in CI.
 
 | Corner | Process | Supply, logic supply | Temperature | Passives |
 |---|---|---|---|---|

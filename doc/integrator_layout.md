@@ -33,15 +33,15 @@ The bench `benches/core.sp` holds the extracted core with the bias cell, the out
 
 ## Results
 
-The figures below come from `signoff run signoff/integrator.toml` on the guarded layout, run in the work tree before the final CI run, on the extracted core (Magic, capacitance only).
+The figures below come from `signoff run signoff/integrator.toml` in the CI run on a clean clone of 86fd983, on the extracted core (Magic, capacitance only).
 
 | Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
 |---|---|---|---|
 | DRC (kit's KLayout deck, density and antennas not run) | 0 errors | | |
 | LVS (Magic and netgen) | match | | |
-| `core.settle_us`, limit 1 us | 0.329 | 0.429 | 0.251 |
+| `core.settle_us`, limit 1 us | 0.330 | 0.430 | 0.252 |
 | `core.err_1us_mv` | 0.019 | 0.017 | 0.016 |
-| `core.step_v` | 0.998 | 0.999 | 0.997 |
+| `core.step_v` | 1.000 | 1.001 | 1.000 |
 
 The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 21 to 27 fF between its own two plates beside the cap_cmim device. No mismatch run was simulated on the core. The crossings of the corner ranges are in `doc/crossings.md`.
 

@@ -8,7 +8,7 @@ LVS refused the schematic, because the cell files carry the estimated wire loads
 
 The extracted core put 2.6 fF between channel C's top plate and channel B's bottom plate, and about 0.13 fF between every other pair of B, C and D. The Metal5 stubs of neighbouring switches of two channels ran side by side up to the channel, and each plate's stubs crossed the other plates' tracks. Each channel's switches now sit below its own capacitor's leads, between vss (NMOS) and vdd (PMOS) guard stubs, and each plate's track runs between two vss tracks. Magic then extracts no capacitance at all between the plates of two channels.
 
-The core bench's 1 V step came out 0.8% low, close to the 1% limit of the bench, because the extracted CI carries about 22 fF of fringe between its plates beside the cap_cmim device. The bench's sampling capacitor is now 0.6% over half of CI, and the step reads 0.997 to 0.999 V at the three corners.
+The core bench's 1 V step came out 0.8% low, close to the 1% limit of the bench, because the extracted CI carries about 22 fF of fringe between its plates beside the cap_cmim device. The bench's sampling capacitor is now 0.6% over half of CI, and the step read 0.997 to 0.999 V at the three corners (1.000 to 1.001 V in CI on 86fd983).
 
 The guard stubs beside x and the top plates took many Metal5 places in the device rows, and channel C's top-plate lead was moved 23 um to the right, past the edge of its capacitor, so that it no longer touched the plate (LVS: one net too many). A lead from a capacitor now takes the nearest free place on either side, and the script stops if none lies within reach.
 
