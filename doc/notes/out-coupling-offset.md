@@ -16,4 +16,4 @@ The charge came from out. Each late switch ran its gate stubs beside its out stu
 
 Fix: `layout/integrator.py` puts vss guard stubs around out in the late switches (gate, vss, bottom plate, vss, out) and in the clamp (gate, vss, out, vss, x). The gate lines now couple 0.19 to 0.28 fF to out and the bottom plates 0.8 fF. DRC, LVS and `core_settle` pass (0.330 / 0.430 / 0.252 us). The `cal_pass` ramp at tt then read -3.12 / -1.73 / -0.71 / -0.31 steps (work tree, one run).
 
-In CI on a clean clone of 86fd983, the normal-mode offset at zero trim (step bench) and the calibration-mode residual (`cal_pass` ramp) of channel A read -2.36 mV and -3.12 steps at tt (before: -10.68 mV and -8.67 steps), +0.84 mV and +0.12 steps at slow, and -6.71 mV and -7.79 steps at fast (before: -15.94 mV, outside the +/-15 mV trim range, and -13.98 steps). The worst gain error fell from 0.136 to 0.120 dB.
+In CI on a clean clone of 86fd983, the normal-mode offset at zero trim (step bench) and the calibration-mode residual (`cal_pass` ramp) of channel A read -2.36 mV and -3.12 steps at tt (before: -10.68 mV and -8.67 steps), +0.84 mV and +0.12 steps at slow, and -6.71 mV and -7.79 steps at fast (before: -15.94 mV, outside the +/-15 mV trim range, and -13.98 steps). The worst gain error over the three corners was 0.120 dB (0.136 dB in CI on d60eaa4).
