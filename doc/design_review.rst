@@ -200,7 +200,10 @@ its logs, with a rerun of ``cal_pass`` at the fast corner with V1 saved.
      - One shared trim bus (15 level shifters and 15 inverters fewer), the comparator still in
        normal operation, the extracted fingers merged. Restoring SPICE's truncation tolerance
        (``xtrtol=7``) halved the time points but moved the step's gain by 0.5 dB, so it was given
-       up, and the target of 4 s a microsecond is not met.
+       up, and the target of 4 s a microsecond is not met. Trapezoidal integration, a 60 ns
+       maximum step, Gear of order 3, ``xtrtol=2``, 4 ns logic edges and a looser charge
+       tolerance were tried and given up: each saved little or moved the calibration residuals
+       (``doc/notes/charge-tolerance.md``).
      - the README's cost table; the budget of 240 CPU minutes for CI is not met
    * - 21
      - Each read switch opened with P1, ahead of INT1's early switch, and left a one-time step

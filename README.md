@@ -75,6 +75,7 @@ The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean c
 | startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | CI |
 | supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.468 mA | 0.414 mA | 0.538 mA | CI |
 | powerup (own) | reset and clamp taps safe with the 1.2 V supply late, then failed (1 us and 1 ms ramps) | 2.7 V | 3.3 V | 3.0 V | 3.6 V | CI |
+| logic_reset | output bits unknown at a clock edge with reset released, after reset at power-up, in calibration and in normal operation (Icarus) | 0 | 0 | | | CI |
 
 Every whole-circuit run of that CI run started and finished on its first attempt. The
 calibration pass read all 64 decisions right (three corners and five samples, both polarities),
@@ -137,7 +138,16 @@ steps reads each channel's residual and the DAC's own step from V1's steady slop
 the frame after the auto-zero frame. Two parallel runs then leave about +0.75 and -0.75 step on
 every channel; each read is judged against V1's own change from the auto-zero instant to the
 decision, and a read whose left residual is outside 0.25 to 1.25 steps fails the bench. Every
-whole-circuit bench runs at `reltol=1e-3` (see `doc/notes/cal-pass-accuracy.md`).
+whole-circuit bench runs at `reltol=1e-3` (see `doc/notes/cal-pass-accuracy.md`) with ngspice's
+own charge tolerance (`doc/notes/charge-tolerance.md`).
+
+The `logic` bench runs `benches/logic_reset.sv` in Icarus: reset from time zero, then a full
+calibration and normal operation; reset asserted off the clock edges twenty frames into the
+search; and reset asserted in normal operation, followed by a start with codes kept by the host.
+The comparator answer comes from a fixed-seed LFSR. Every output bit of the logic is checked at
+each clock edge while reset is released, and `unknown_outputs` counts the bits that were X or Z at
+any of them. The planted fault `tests/faults/trim_code_not_reset.patch` drops the trim codes'
+reset and must turn this row from met to failed.
 
 The `settle` bench holds each integrating phase for 3 us, reads the error at 1 us against the held
 value and takes the last exit from the 1 mV band; the `core` bench does the same on the extracted
@@ -151,9 +161,11 @@ power-on hold added 9), and its INT1 half 594 MOS. The integrator core's extract
 areas and finger counts, and keeps every extracted capacitor.
 
 The table gives ngspice's `rusage all` for 24.5 us of the `idd` bench at tt, one run each, on this
-machine with six to ten other runs beside it, so read it to about 20%.
+machine with six to ten other runs beside it, so read it to about 20%. Its analysis time is elapsed
+time, which overstates CPU time when more runs than cores share the machine
+(`doc/notes/charge-tolerance.md`).
 
-| Circuit and settings | CPU s | s per us | Accepted points | Rejected points |
+| Circuit and settings | Analysis s | s per us | Accepted points | Rejected points |
 |---|---|---|---|---|
 | first cut, 770 MOS (wall time, no `rusage`) | about 180 | about 7.3 | | |
 | shared trim bus, safe power-up state, schematic core, 686 MOS | 198.7 | 8.1 | 9297 | 3720 |
@@ -190,8 +202,19 @@ and `times` gave 318 CPU minutes for all of `.ci/run`, nearly all of it ngspice 
 configuration took 3626 s and `times` gave 437 CPU minutes, with the same Newton iterations in
 every run as before (for example 214269 against 215874 in the positive pass at tt). This machine
 had become slower: the same `idd` deck took 155.9 s at 16:15 and 253.6 s at 18:25 that day, each
-time with no other run beside it. The budget of 240 CPU minutes and the 40 minutes on 8 cores are
-missed, and `ci-cpu-budget` in `signoff/pending` says so.
+time with no other run beside it; on c06330f it took 187.1 s (49901 iterations) alone at 20:18
+on 2026-12-23.
+
+Five more settings were tried on the calibration ramp at tt of c06330f, one run each, and given up
+(`doc/notes/charge-tolerance.md`). A charge tolerance of 3e-14 C or 1e-13 C in place of ngspice's
+1e-14 C took 20% or 38% fewer Newton iterations, but moved channel A's residual by 0.16 or 0.42
+step, where a run at 1e-15 C read within 0.02 step of the default, and at 1e-13 C the rising step
+run at tt stopped twice with "timestep too small". `xtrtol=2` took 10% fewer iterations and moved
+channel A's residual by 0.19 step; logic edges of 4 ns were slower than those of 2 ns; `abstol=1e-11`
+saved 0.4%. Six of the 32 clock periods of a slot hold nearly all points, most of them within 5 ns
+of a logic edge and within 5 ns of the late taps' edge; the levers left are fewer devices
+switching at an edge and fewer edge instants, both changes of the architecture. The budget of 240 CPU
+minutes and the 40 minutes on 8 cores are missed, and `ci-cpu-budget` in `signoff/pending` says so.
 
 ## Layout of the project
 
