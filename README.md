@@ -53,8 +53,9 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-86fd983 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`); `crossings` is
-`make crossings` on the work tree before that commit's guards around out (`doc/crossings.md`).
+1fcae49 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`), whose every
+transistor figure equals that of the CI run on 86fd983; `crossings` is `make crossings` on the
+work tree before 86fd983's guards around out (`doc/crossings.md`).
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
@@ -122,6 +123,8 @@ extracted core's offset (`doc/notes/out-coupling-offset.md`). A power-on hold (`
 keeps reset and both clamps on while the 1.2 V logic supply is low or fails, which the `powerup`
 bench checks (`doc/notes/power-up-late-logic.md`). One calibration pass on the whole circuit read
 every residual within 0.04 step of the INT1 half that CI runs (`doc/notes/int1-half-check.md`).
+The logic has a reset test in Icarus (`benches/logic.py`), which a planted fault that drops the
+trim codes' reset must fail.
 `doc/design_review.rst` holds the review of the first cut and of these changes, and `doc/notes/`
 one note for each design failure met.
 
@@ -203,7 +206,9 @@ configuration took 3626 s and `times` gave 437 CPU minutes, with the same Newton
 every run as before (for example 214269 against 215874 in the positive pass at tt). This machine
 had become slower: the same `idd` deck took 155.9 s at 16:15 and 253.6 s at 18:25 that day, each
 time with no other run beside it; on c06330f it took 187.1 s (49901 iterations) alone at 20:18
-on 2026-12-23.
+on 2026-12-23. In the CI run on 1fcae49 the blume configuration took 3167 s, `.ci/run` 54 minutes,
+and `times` gave 386 CPU minutes. Of the whole-circuit runs' 6.27 million Newton iterations,
+`cal_pass` took 4.36 million (24 runs), `step` 1.76 million (6 runs) and `idd` 0.15 million (3 runs).
 
 Five more settings were tried on the calibration ramp at tt of c06330f, one run each, and given up
 (`doc/notes/charge-tolerance.md`). A charge tolerance of 3e-14 C or 1e-13 C in place of ngspice's
