@@ -209,6 +209,8 @@ time with no other run beside it; on c06330f it took 187.1 s (49901 iterations) 
 on 2026-12-23. In the CI run on 1fcae49 the blume configuration took 3167 s, `.ci/run` 54 minutes,
 and `times` gave 386 CPU minutes. Of the whole-circuit runs' 6.27 million Newton iterations,
 `cal_pass` took 4.36 million (24 runs), `step` 1.76 million (6 runs) and `idd` 0.15 million (3 runs).
+The CI run on 6e40576, whose benches and circuit are those of 1fcae49, gave the same figures in
+2984 s for the blume configuration, 51 minutes for `.ci/run` and 362 CPU minutes.
 
 Five more settings were tried on the calibration ramp at tt of c06330f, one run each, and given up
 (`doc/notes/charge-tolerance.md`). A charge tolerance of 3e-14 C or 1e-13 C in place of ngspice's
@@ -227,7 +229,7 @@ minutes and the 40 minutes on 8 cores are missed, and `ci-cpu-budget` in `signof
 |---|---|
 | `cells/` | one SPICE subcircuit a file, each device with the reason for its size |
 | `rtl/` | the timing, calibration and trim logic in SystemVerilog |
-| `benches/` | plain ngspice decks, the command benches, the board decks they include, and the logic's wrapper |
+| `benches/` | plain ngspice decks, the command benches, the board decks they include, the logic's wrapper and its Icarus reset test |
 | `tools/` | the measurement code that the benches share: deck assembly, demultiplexing, H(z) fit, settling and calibration readings |
 | `layout/` | the gdstk script that draws the integrator core, its PCell maker and the finger merge |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
