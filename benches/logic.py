@@ -8,6 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+from wholechip import BenchError, fail
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "blume_logic.sv", ROOT / "benches" / "logic_reset.sv"]
 SCENARIOS = 3
@@ -15,10 +19,6 @@ SCENARIO_LINE = re.compile(r"^scenario (?P<name>[a-z ,-]+): (?P<edges>\d+) clock
                            r"(?P<unknown>\d+) unknown output bits, cal_done (?P<done>[01xz])$")
 SUMMARY_LINE = re.compile(r"^unknown_outputs = (?P<count>\d+)$")
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+\w*s\)$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def tool(name):
@@ -86,5 +86,4 @@ if __name__ == "__main__":
     try:
         main()
     except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+        fail(error)
