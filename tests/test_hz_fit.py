@@ -75,34 +75,3 @@ def test_garbled_sample_fails():
 def test_flat_record_fails():
     with pytest.raises(hz_fit.FitError):
         hz_fit.judge_samples({"a": [1.5] * 18}, 0.5)
-
-
-def settle_to(e, c1, c0, frames=18, start=(0.0, 0.0)):
-    history = list(start)
-    for _ in range(frames):
-        history.append(e - c1 * history[-1] - c0 * history[-2])
-    return history[2:]
-
-
-@pytest.mark.parametrize("channel", "ad")
-@pytest.mark.parametrize("offset", [3e-3, -8.8e-3])
-def test_offset_reads_the_settled_level(channel, offset):
-    _, c1, c0 = hz_fit.nominal(channel)
-    e = offset * (1 + c1 + c0)
-    level = settle_to(e, c1, c0)
-    assert hz_fit.fit_offset(level, c1, c0)[1] == pytest.approx(offset, rel=1e-9)
-
-
-def test_offset_with_other_poles_is_not_the_offset():
-    # The poles of channel A read channel D's response about a factor away from its level
-    _, c1, c0 = hz_fit.nominal("d")
-    level = settle_to(2e-3 * (1 + c1 + c0), c1, c0)
-    _, a1, a0 = hz_fit.nominal("a")
-    assert abs(hz_fit.fit_offset(level, a1, a0)[1] - 2e-3) > 0.2e-3
-
-
-def test_offset_of_garbled_samples_fails():
-    with pytest.raises(hz_fit.FitError):
-        hz_fit.fit_offset([0.0, float("nan")] + [0.0] * 8, -1.8, 0.9)
-    with pytest.raises(hz_fit.FitError):
-        hz_fit.fit_offset([0.0] * 5, -1.8, 0.9)

@@ -59,24 +59,6 @@ def fit_step(samples, amplitude, before=(0.0, 0.0)):
     return float(g), float(c1), float(c0), float(e)
 
 
-def fit_offset(samples, c1, c0, before=(0.0, 0.0)):
-    """Fit y[n] + c1 y[n-1] + c0 y[n-2] = e to a response with no input, the poles given.
-
-    Returns e and the level that it settles to, e / (1 + c1 + c0): the output offset.
-    """
-    y = np.asarray(samples, dtype=float)
-    if y.ndim != 1 or y.size < 8:
-        raise FitError("need at least eight samples")
-    if not np.all(np.isfinite(y)) or not all(math.isfinite(b) for b in before):
-        raise FitError("samples must be finite")
-    if abs(1 + c1 + c0) < 1e-9:
-        raise FitError("the poles leave no settled level")
-    history = np.concatenate([np.asarray(before, dtype=float)[::-1], y])
-    residue = y + c1 * history[1:-1] + c0 * history[:-2]
-    e = float(np.mean(residue))
-    return e, e / (1 + c1 + c0)
-
-
 def peak(g, c1, c0, frame=FRAME_S):
     """Centre frequency, -3 dB bandwidth and peak gain of a fitted bandpass."""
     grid = np.linspace(10.0, 0.5 / frame, 40000)
@@ -120,12 +102,10 @@ def worst(per_channel):
     return {k: max(figures[k] for figures in per_channel.values()) for k in keys}
 
 
-def judge_samples(samples, amplitude, common=None):
+def judge_samples(samples, amplitude):
     """Fit every channel's demultiplexed samples; the first two are the reset frames.
 
-    samples holds the difference of a rising and a falling step; common, where given, holds
-    half their sum relative to VAG, from which each channel's output offset is fitted with
-    the poles of its own step fit.
+    Returns each channel's figures and its fitted g, c1 and c0.
     """
     result = {}
     for channel, values in samples.items():
@@ -134,10 +114,5 @@ def judge_samples(samples, amplitude, common=None):
             raise FitError(f"channel {channel}: {len(values)} samples, at least 10 needed")
         g, c1, c0, _ = fit_step(values[2:], amplitude, before=(values[1], values[0]))
         result[channel] = judge(channel, g, c1, c0)
-        if common is not None:
-            level = list(common[channel])
-            if len(level) != len(values):
-                raise FitError(f"channel {channel}: sum and difference differ in length")
-            _, offset = fit_offset(level[2:], c1, c0, before=(level[1], level[0]))
-            result[channel]["offset_mv"] = 1e3 * offset
+        result[channel]["fit"] = (g, c1, c0)
     return result
