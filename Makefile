@@ -5,13 +5,13 @@ CONFIG := signoff/blume.toml
 STEP_OUT := build/step
 STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all deps rtl step test signoff gmid comparator crossings whole_pass layout layout_png clean
+.PHONY: all deps rtl step model test signoff gmid comparator crossings whole_pass layout layout_png clean
 
 all: deps step
 
 # Install the Python packages that the benches, the layout script and the tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest gdstk cocotb
 
 # Compile the logic for the transistor benches
 rtl: build/rtl/blume_cosim.vvp
@@ -32,6 +32,10 @@ step: rtl layout
 	@grep -E "^(channel [a-d]:|[a-z_0-9]+ = )" $(STEP_RUN)/command.log
 	$(PYTHON) tools/plot_step.py $(STEP_RUN)/step_samples.csv build/step_tt.png
 	@echo "== wrote build/step_tt.png"
+
+# Run the channel model at tt: its block simulations, then the search co-simulated in Icarus
+model: rtl layout
+	signoff sim --out build/model $(CONFIG) model --corner tt --samples 0
 
 test: deps
 	$(PYTHON) -m pytest -q tests

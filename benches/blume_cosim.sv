@@ -27,6 +27,8 @@ module blume_cosim (
     logic [23:0] trim_second = '0;
     integer      second_after = 0;
     integer      cycles = 0;
+    integer      start_state = 0;
+    integer      start_tick = 0;
 
     // Take the bench settings from the simulator's arguments
     initial begin
@@ -38,8 +40,20 @@ module blume_cosim (
         if ($value$plusargs("trim2=%d", trim_second)) ;
         if ($value$plusargs("second_after=%d", second_after)) ;
         if ($value$plusargs("release_cycles=%d", release_cycles)) ;
+        if ($value$plusargs("start_state=%d", start_state)) ;
+        if ($value$plusargs("start_tick=%d", start_tick)) ;
         repeat (release_cycles) @(negedge clk);
         rst_n = 1'b1;
+
+        // Start a block run mid-frame in normal operation (1) or in a calibration pass (2), so
+        // that it needs no sync frames
+        if (start_state != 0) begin
+            @(negedge clk);
+            logic_core.tick = start_tick[6:0];
+            logic_core.pass_frame = 4'd1;
+            if (start_state == 2) logic_core.state = logic_core.SEARCH;
+            else                  logic_core.state = logic_core.RUN;
+        end
     end
 
     // Switch to a second trim word after a given number of clocks, for two passes in one run

@@ -260,3 +260,81 @@ and select timing against the auto-zero sample, C3's gate change, and that the s
 hide the 0.1% settling figure. The reviewer noted that ``reltol=1e-3`` gives a Newton tolerance
 of 2.5 mV at 2.5 V; the whole-circuit benches keep it, and ``settle`` and ``core`` run at
 ``reltol=1e-4``.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The landing that closed the corners and drew the integrator core was read as a design review,
+with the whole circuit run in normal operation at zero input and ``cal_pass`` run at the fast
+corner in mismatch outside the project. Rows 25 to 31 are its findings 18 to 24 in the same
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - ``step`` printed a normal-mode output offset from the constant term of a fit that
+       assumed the state at the reset release. INT2's constant charge switches on at the
+       release, and on the ideal recurrence 32 uV a frame of it read +0.76 mV on channel A, the
+       difference that the results called a mode difference of up to 1.1 mV.
+     - high
+     - ``step`` reads INT1's charge a frame from V1 and VO directly: V1's change less the C3
+       term, with C3's share fitted on the difference of the two runs. The charge is fitted as
+       a constant plus a term in the square of the level that C3 held, since the switches'
+       charge moves with that level, and the constant is printed as ``charge_X_steps``. The
+       output's even-order term is fitted on the half-sum and printed apart.
+     - ``tests/test_charge_read.py`` on the ideal recurrence (INT1 charge alone read exactly,
+       INT2 charge alone read as none, an even-order output term and a square charge term
+       reported and not absorbed, V1 paired with another frame's VO refused); ``step`` beside
+       ``cal_pass`` and the model (row ``charge_agreement``)
+   * - 26
+     - ``step`` and ``cal_pass`` start two ngspice runs in one folder, and each rewrote
+       ``.spiceinit`` as it started. One run of a mismatch sample at the fast corner read the
+       file half written, loaded no OSDI model and failed the bench.
+     - high
+     - ``.spiceinit`` is written once for each folder before any run in it starts, by rename,
+       and left alone when it holds the same text.
+     - ``tests/test_parallel_runs.py`` starts four runs at once in one folder and checks that
+       each one loaded the models and drew current
+   * - 27
+     - At ff, 3.0 V and 85 C the comparator's offset referred to V1 is 99 uV against the plan's
+       30 uV, and CI's corners do not hold that point.
+     - medium
+     - Not taken up here. The model carries the comparator's offset and noise from its own
+       block simulation at each corner and sample.
+     - a later change: the comparator at that crossing and the model run there once
+   * - 28
+     - CI costs 385 CPU minutes and 55 minutes on 8 cores against the aim of 30 minutes, before
+       the model, the logic bench and the flow.
+     - high
+     - Not taken up here; the model adds its block runs, and the cost stands in
+       ``signoff/pending`` (``ci-cpu-budget``).
+     - a later change, with CI's CPU minutes from ``times`` in the README
+   * - 29
+     - The extracted core shows 0.000 fF between any two channels' plates, the extractor's halo
+       behind the shields rather than a measured value.
+     - low
+     - The model takes the larger of the extracted coupling and a floor estimated from the
+       geometry (``model/coupling_floor.py``): the fringe between facing top plates over the
+       grounded shield, from the layout script's spacing and the kit's stack, 0.17 fF. The
+       model bench says which it used.
+     - the model's ``crosstalk`` rows
+   * - 30
+     - A whole-circuit run was refused after 100 time reversals whatever its length, so a
+       34-frame run and every run at ff, 3.0 V and 85 C failed although no reversal came near
+       half a clock period.
+     - medium
+     - The count allowed is 16 for each frame that the run spans; the 31.25 ns bound stays.
+     - ``tests/test_parallel_runs.py``; every whole-circuit bench
+   * - 31
+     - Channel A's calibration-mode residual moves by about 22 mV at the output for each volt
+       of supply, so a part calibrated at one supply leaves 2 mV after about 90 mV.
+     - medium
+     - Not taken up here.
+     - a later change: the switch group behind it and a short bench of the sensitivity

@@ -54,19 +54,27 @@ def fit_k3(v1, vo, first):
     return k3, misfit
 
 
-def int1_charge(v1, vo, k3, first):
-    """INT1's charge each frame, as V1's change less the C3 term, from one zero-input record.
+def int1_charge(v1, vo, k3, first, signal):
+    """INT1's charge a frame with no signal, and its even-order part, from two step runs.
 
-    v1 and vo are V1 at the end of P1 and VO at the end of P2 of each frame, both less VAG.
-    Returns the mean charge in volts of V1 a frame and the largest departure of one frame.
+    v1 and vo are the half-sums of V1 at the end of P1 and VO at the end of P2 of each frame,
+    both less VAG; signal is the half-difference of VO. Each frame's charge is V1's change less
+    the C3 term, and is fitted as q0 + beta s^2, where s is the signal that C3 held, because the
+    switches' charge moves with the level that they sample. Returns q0 in volts of V1 a frame,
+    beta in volts a frame per V^2, and the largest misfit of one frame.
     """
     v1 = _series(v1, "V1")
     vo = _series(vo, "VO")
-    if v1.size != vo.size or not 1 <= first < v1.size - 4:
-        raise ChargeError("V1 and VO must be of equal length, with four frames after the first")
+    signal = _series(signal, "signal")
+    if not v1.size == vo.size == signal.size or not 1 <= first < v1.size - 4:
+        raise ChargeError("V1, VO and the signal must be of equal length, with four frames after the first")
     charge = v1[first:] - v1[first - 1:-1] + k3 * vo[first - 1:-1]
-    mean = float(np.mean(charge))
-    return mean, float(np.max(np.abs(charge - mean)))
+    square = signal[first - 1:-1] ** 2
+    rows = np.column_stack([np.ones_like(square), square])
+    (q0, beta), _, rank, _ = np.linalg.lstsq(rows, charge, rcond=None)
+    if rank < 2:
+        raise ChargeError("the signal does not move, so the charge with no signal cannot be read")
+    return float(q0), float(beta), float(np.max(np.abs(charge - rows @ (q0, beta))))
 
 
 def even_order(common, difference, c1, c0, first):

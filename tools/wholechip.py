@@ -15,6 +15,10 @@ VAG = 1.5
 # method can need more than 100 iterations; with 100 the step was cut until the run stopped.
 OPTIONS = ".options method=gear reltol={reltol:g} rshunt=1e12 cshunt=1e-17 gmin=1e-11 itl4=500 klu"
 
+# Options of the short block decks. On the extracted core a half-volt step read 8% low with
+# cshunt=1e-17 and 9% low with KLU, so these keep ngspice's own solver and no shunt capacitance.
+BLOCK_OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 itl4=500"
+
 # Levels above the leaf cells, included by path
 HIERARCHY = ["branches", "flip_hold", "trim_dac", "trim_bus", "controls", "sense", "blume",
              "blume_int1"]
@@ -96,7 +100,7 @@ def inputs(levels):
 BOARDS = {"blume": ROOT / "benches" / "chip.inc", "blume_int1": ROOT / "benches" / "chip_int1.inc"}
 
 
-def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut="blume", reltol=1e-3):
+def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut="blume", reltol=1e-3, extra=()):
     """A whole-circuit deck: the circuit, its bench and one transient that writes a waveform file."""
     board = BOARDS[dut]
     if not board.is_file():
@@ -111,6 +115,7 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut=
         inputs(levels),
         logic_model(plusargs),
         ".save " + " ".join(saves),
+        *extra,
         ".control",
         "* Steps of at most 20 ns: with 50 ns the solver stopped at a slot edge (timestep too small)",
         f"tran 50n {stop_us:.3f}u 0 20n",

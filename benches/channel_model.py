@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Blume channel model with its block simulations and the search co-simulated"""
+
+import concurrent.futures
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import wholechip as wc
+from model import assemble, blocks, comparator_block, cosim, flip_block, residual, settling_block, spectrum
+from model.channel import CHANNELS, FRAME_S, Blume, Params, noise_density, settled_offsets
+
+FS = 1 / FRAME_S
+CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}
+SEED_BASE = 20261224
+
+# Crosstalk and THD records: long enough to settle (the poles decay by 0.963 a frame), then a
+# whole number of periods of every tone
+WARM_FRAMES = 1250
+RECORD_FRAMES = 1000
+AMPLITUDE_V = 1.0
+
+
+def subfolder(folder, name):
+    path = Path(folder) / name
+    path.mkdir(exist_ok=True)
+    return path
+
+
+def tone_inputs(levels, frames):
+    n = np.arange(frames)
+    return {c: amplitude * np.sin(2 * math.pi * frequency * n / FS) for c, (amplitude, frequency) in levels.items()}
+
+
+def crosstalk(params, codes):
+    """B's output at 1 kHz over A's, with A at 1 kHz and B at 1.5 kHz."""
+    frames = WARM_FRAMES + RECORD_FRAMES
+    inputs = tone_inputs({"a": (AMPLITUDE_V, 1000.0), "b": (AMPLITUDE_V, 1500.0)}, frames)
+    outputs = Blume(params).run(inputs, codes, frames)
+    record = {c: outputs[c][WARM_FRAMES:] - np.mean(outputs[c][WARM_FRAMES:]) for c in "ab"}
+    return spectrum.crosstalk_db(record["b"], record["a"], FS, 1000.0, RECORD_FRAMES), \
+        2 * abs(spectrum.tone(record["a"], FS, 1000.0, expected=RECORD_FRAMES))
+
+
+def distortion(params, codes):
+    """THD of each channel at its centre with 2 Vpp at the output."""
+    frames = WARM_FRAMES + RECORD_FRAMES
+    result = {}
+    for c, centre in CENTRES.items():
+        # Scale the input for 1 V of output amplitude from a first run
+        amplitude = AMPLITUDE_V
+        for _ in range(2):
+            outputs = Blume(params).run(tone_inputs({c: (amplitude, centre)}, frames), codes, frames)
+            record = outputs[c][WARM_FRAMES:]
+            reached = 2 * abs(spectrum.tone(record - np.mean(record), FS, centre, expected=RECORD_FRAMES))
+            amplitude *= AMPLITUDE_V / reached
+        result[c] = spectrum.thd_db(record - np.mean(record), FS, centre, expected=RECORD_FRAMES)
+    return result
+
+
+def calibrate(params, folder, seed):
+    """Run the search in Icarus against the model and return its codes and time."""
+    arguments = Path(folder) / "plant.json"
+    arguments.write_text(json.dumps({"params": params, "seed": seed}))
+    return cosim.run_calibration("model.plant:Plant", str(arguments), str(folder))
+
+
+def main():
+    if sys.argv[1:]:
+        raise wc.BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
+    env = wc.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    seed = SEED_BASE + int(env.get("SIGNOFF_SEED") or 0)
+
+    # Run the residual charge's two block runs beside the shorter block simulations
+    print("model: block simulations at this corner and sample", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        charges_run = pool.submit(residual.simulate, env, subfolder(folder, "residual"))
+        cells = blocks.simulate(env, subfolder(folder, "blocks"))
+        comparator = comparator_block.simulate(env, folder)
+        settling = settling_block.simulate(env, subfolder(folder, "settling"))
+        flip = flip_block.simulate(env, subfolder(folder, "flip"))
+        charges = charges_run.result()
+
+    print(f"model: settling {settling['settle']:.2e} of a step left, {settling['memory']:+.2e} carried across the clamp; "
+          f"comparator offset {comparator['offset_v'] * 1e6:+.1f} uV, noise {comparator['noise_v'] * 1e6:.1f} uV rms; "
+          f"INT1 charge {flip['charge_square'] * 1e6:+.0f} uV a frame per V^2 of the held VO, C3 {flip['k3']:.5f} of CI "
+          f"on channel A from the flip against {cells['c3']['a'] / cells['ci1']['a']:.5f} from the capacitors",
+          flush=True)
+    params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
+                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"]),
+                                 assemble.own_plates(env["SIGNOFF_NETLIST"]), charges, comparator, flip)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1))
+    model_params = Params.from_dict(params)
+
+    # Calibrate with the search co-simulated, then read each channel in normal operation
+    print("model: calibration co-simulated in Icarus", flush=True)
+    result = calibrate(params, subfolder(folder, "cosim"), seed)
+    codes = dict(zip(CHANNELS, result["codes"]))
+    before = settled_offsets(model_params, dict.fromkeys(CHANNELS, 0))
+    after = settled_offsets(model_params, codes)
+    for c in CHANNELS:
+        ch = params["channels"][c]
+        step = ch["dac_pos"][1]
+        difference = (ch["q1_normal"] - ch["q1_cal"]) / step
+        sign = "-" if codes[c] & 0x20 else "+"
+        magnitude = (codes[c] & 0xF) + 0.5 * ((codes[c] >> 4) & 1)
+        print(f"channel {c}: offset {before[c] * 1e3:+.3f} mV before and {after[c] * 1e3:+.3f} mV after, "
+              f"code {codes[c]} ({sign}{magnitude:.1f} steps); residual {ch['q1_cal'] / step:+.2f} steps in "
+              f"calibration, {ch['q1_normal'] / step:+.2f} in normal operation, difference {difference:+.2f}", flush=True)
+        print(f"offset_before_{c}_mv = {before[c] * 1e3:.4f}")
+        print(f"offset_after_{c}_mv = {after[c] * 1e3:.4f}")
+        print(f"code_{c} = {codes[c]}")
+        print(f"mode_difference_{c}_steps = {difference:.4f}")
+
+    # Judge the model's figures
+    talk, level = crosstalk(model_params, codes)
+    thd = distortion(model_params, codes)
+    noise = noise_density(model_params, "d", CENTRES["d"])
+    print(f"model: channel A at {level:.2f} Vpp; THD {', '.join(f'{c} {v:.1f} dB' for c, v in thd.items())}; "
+          f"noise at channel D's centre {noise * 1e6:.2f} uV/rtHz, an estimate from .noise plus kT/C folding",
+          flush=True)
+    print(f"offset_before_mv = {max(abs(v) for v in before.values()) * 1e3:.4f}")
+    print(f"offset_after_mv = {max(abs(v) for v in after.values()) * 1e3:.4f}")
+    print(f"cal_time_us = {result['cal_time_us']:.3f}")
+    print(f"crosstalk_db = {talk:.2f}")
+    print(f"noise_uv = {noise * 1e6:.4f}")
+    print(f"thd_db = {max(thd.values()):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (wc.BenchError, blocks.BlockError, comparator_block.ComparatorError, cosim.CosimError,
+            spectrum.SpectrumError, ValueError) as error:
+        wc.fail(error)

@@ -1,0 +1,1 @@
+"""Blume channel model"""

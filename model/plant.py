@@ -1,0 +1,38 @@
+"""Channel model as the plant of the co-simulated search"""
+
+import numpy as np
+
+from model.channel import CHANNELS, Blume, Params
+
+
+class Plant:
+    """Answers the logic's comparator from the model's V1, with the comparator's own errors."""
+
+    def __init__(self, params, seed):
+        self.params = Params.from_dict(params)
+        self.model = Blume(self.params)
+        self.random = np.random.default_rng(seed)
+        self.sampled = {}
+        self.last_move = 0.0
+        self.moves = []
+
+    def start(self):
+        pass
+
+    def p1(self, channel, code, cal, reset):
+        self.model.slot(CHANNELS[channel], 0.0, code, bool(cal), bool(reset))
+
+    def auto_zero(self, channel):
+        self.sampled[channel] = self.model.v1[CHANNELS[channel]]
+
+    def decide(self, channel):
+        """1 when V1 rose since its auto-zero sample, read with offset, carry-over and noise."""
+        if channel not in self.sampled:
+            raise RuntimeError(f"channel {CHANNELS[channel]} decided with no auto-zero sample")
+        move = self.model.v1[CHANNELS[channel]] - self.sampled.pop(channel)
+        p = self.params
+        error = p.comparator_offset + p.comparator_carry * self.last_move + \
+            p.comparator_noise * self.random.standard_normal()
+        self.last_move = move
+        self.moves.append(move)
+        return int(move + error > 0)

@@ -1,0 +1,129 @@
+"""Channel model on ideal blocks"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+import hz_fit
+from model import channel, coupling_floor, cosim
+from model.assemble import AssembleError, parameters
+from model.channel import CHANNELS, Blume, Params
+
+UNIT = {c: hz_fit.CHANNELS[c][3] * 1e-3 for c in CHANNELS}
+
+
+def ideal(q1=None, q1_cal=None, q2=0.0, memory=0.0, coupling=0.0, error_poly=(0.0,), comparator_noise=0.0):
+    """Nominal coefficients, an ideal amplifier and a trim of exactly 1 mV at the output a step."""
+    channels = {}
+    for c in CHANNELS:
+        _, k1, k2, k3, k4 = hz_fit.CHANNELS[c]
+        step = UNIT[c]
+        channels[c] = {
+            "k1": k1, "k2": k2, "k3": k3, "k4": k4, "load1": 1 + k3, "load2": 1 + k1 + k2 + k4,
+            "q1_normal": (q1 or {}).get(c, 0.0), "q1_cal": (q1_cal or q1 or {}).get(c, 0.0), "q2": q2,
+            "dac_pos": [0.5 * step, step, 2 * step, 4 * step, 8 * step],
+            "dac_neg": [-0.5 * step, -step, -2 * step, -4 * step, -8 * step],
+        }
+    return {
+        "channels": channels, "error_poly": list(error_poly), "settle1": 0.0, "settle2": 0.0,
+        "memory1": memory, "memory2": memory, "coupling": coupling,
+        "comparator_offset": 0.0, "comparator_noise": comparator_noise, "comparator_carry": 0.0,
+        "noise1": dict.fromkeys(CHANNELS, 1e-10), "noise2": dict.fromkeys(CHANNELS, 1e-9),
+    }
+
+
+@pytest.mark.parametrize("c", CHANNELS)
+def test_step_response_is_the_channels_h_of_z(c):
+    model = Blume(Params.from_dict(ideal()))
+    frames = 16
+    outputs = model.run({c: np.full(frames, 0.5)}, dict.fromkeys(CHANNELS, 0), frames)
+    g, c1, c0, _ = hz_fit.fit_step(outputs[c], 0.5)
+    assert (g, c1, c0) == pytest.approx(hz_fit.nominal(c), abs=1e-9)
+
+
+def test_offset_is_int1_charge_over_k3_and_int2_charge_leaves_none():
+    q1 = {"a": 3 * UNIT["a"], "b": -2.5 * UNIT["b"], "c": 0.0, "d": 0.7 * UNIT["d"]}
+    offsets = channel.settled_offsets(Params.from_dict(ideal(q1=q1, q2=40e-6)), dict.fromkeys(CHANNELS, 0))
+    assert [offsets[c] * 1e3 for c in CHANNELS] == pytest.approx([3.0, -2.5, 0.0, 0.7], abs=1e-6)
+
+
+@pytest.mark.parametrize("code,steps", [(0b001000, 8), (0b011000, 8.5), (0b101001, -9), (0b100001, -1)])
+def test_trim_codes_add_their_steps(code, steps):
+    ch = Params.from_dict(ideal()).channels["c"]
+    assert channel.trim(ch, code) == pytest.approx(steps * UNIT["c"])
+    with pytest.raises(ValueError):
+        channel.trim(ch, 64)
+
+
+def test_finite_gain_lowers_the_gain_and_noise_scales_with_its_variance():
+    plain = Params.from_dict(ideal())
+    lossy = Params.from_dict(ideal(error_poly=(0.0, 1e-2)))
+    frames = 200
+    n = np.arange(frames)
+    tone = {"a": np.sin(2 * math.pi * 1000 * n * 8e-6)}
+    zero = dict.fromkeys(CHANNELS, 0)
+    assert np.ptp(Blume(lossy).run(tone, zero, frames)["a"][100:]) < np.ptp(Blume(plain).run(tone, zero, frames)["a"][100:])
+    louder = ideal()
+    louder["noise2"] = dict.fromkeys(CHANNELS, 4e-9)
+    ratio = channel.noise_density(Params.from_dict(louder), "d", 6000) / channel.noise_density(plain, "d", 6000)
+    gain1, gain2 = channel.loop_gains(plain.channels["d"], 6000)
+    expected = math.sqrt((1e-10 * gain1 ** 2 + 4e-9 * gain2 ** 2) / (1e-10 * gain1 ** 2 + 1e-9 * gain2 ** 2))
+    assert ratio == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_gain_at_the_centre_matches_the_filter():
+    ch = Params.from_dict(ideal()).channels["d"]
+    _, gain2 = channel.loop_gains(ch, 6000)
+    # A charge into INT2 reaches the output as the input does through C1
+    assert gain2 * ch.k1 == pytest.approx(abs(hz_fit.response(*hz_fit.nominal("d"), 6000)), rel=1e-6)
+
+
+def test_memory_carries_channel_a_into_b():
+    frames = 1250
+    n = np.arange(frames)
+    tone = {"a": np.sin(2 * math.pi * 1000 * n * 8e-6)}
+    zero = dict.fromkeys(CHANNELS, 0)
+    quiet = Blume(Params.from_dict(ideal())).run(tone, zero, frames)["b"]
+    leaky = Blume(Params.from_dict(ideal(memory=1e-4))).run(tone, zero, frames)["b"]
+    assert np.ptp(quiet[-250:]) < 1e-12 < np.ptp(leaky[-250:])
+
+
+def test_parameters_refuse_a_missing_capacitor():
+    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
+             "c4": 0.31e-12, "c2": dict.fromkeys(CHANNELS, 0.0), "c3": dict.fromkeys(CHANNELS, 0.5e-12),
+             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "ota_noise_int1_v2": 1e-9,
+             "ota_noise_int2_v2": 1e-9,
+             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    with pytest.raises(AssembleError):
+        parameters(27, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
+
+
+def test_coupling_floor_falls_as_the_shield_rises_and_needs_its_inputs(tmp_path):
+    low = coupling_floor.floor_farads(51.6, 8.0, 1.34, 1.0, 4.1)
+    high = coupling_floor.floor_farads(51.6, 8.0, 1.34, 2.0, 4.1)
+    assert 0 < high < low < 1e-15
+    with pytest.raises(coupling_floor.FloorError):
+        coupling_floor.floor_farads(51.6, 1.5, 1.34, 2.0, 4.1)
+    garbled = tmp_path / "integrator.py"
+    garbled.write_text("size = 51.6\n")
+    with pytest.raises(coupling_floor.FloorError):
+        coupling_floor.layout_geometry(garbled)
+    itf = tmp_path / "stack.itf"
+    itf.write_text("DIELECTRIC ox5 {THICKNESS=1.34 ER=4.1 }\n")
+    with pytest.raises(coupling_floor.FloorError):
+        coupling_floor.stack(itf)
+
+
+@pytest.mark.parametrize("residual", [{"a": -3.3, "b": 1.7, "c": -0.4, "d": 12.2},
+                                      {"a": 12.2, "b": -0.4, "c": 1.7, "d": -3.3}])
+def test_search_against_the_model_leaves_half_a_step(tmp_path, residual):
+    q1 = {c: residual[c] * UNIT[c] for c in CHANNELS}
+    args = tmp_path / "plant.json"
+    args.write_text(json.dumps({"params": ideal(q1=q1), "seed": 7}))
+    result = cosim.run_calibration("model.plant:Plant", str(args), str(tmp_path))
+    codes = dict(zip(CHANNELS, result["codes"]))
+    after = channel.settled_offsets(Params.from_dict(ideal(q1=q1)), codes)
+    assert max(abs(v) for v in after.values()) <= 0.5e-3 + 1e-9
+    assert result["cal_time_us"] < 500
