@@ -90,14 +90,12 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
             "charge_square": flip["charge_square"] if flip else 0.0,
         }
 
-        # Sum kT/C of the branches, sampled and transferred each frame, and the amplifier's
-        # thermal noise, sampled in the clamp and again at the end of the phase. Only the share
-        # 1 - beta of the output noise stays across CI.
+        # Sum kT/C of the branches, sampled and transferred each frame, and the noise that the
+        # amplifier and the channel switches leave across CI as its switches open. The clamp's
+        # own sample reaches CI only through X's parasitic, a thirtieth of CI, and is left out.
         kt = BOLTZMANN * temperature
-        share1, share2 = 1 - 1 / load1, 1 - 1 / load2
-        noise1[c] = 2 * kt * (cells["c3"][c] + dac_total) / ci1 ** 2 + 2 * cells["ota_noise_int1_v2"] * share1 ** 2
-        noise2[c] = 2 * kt * (cells["c1"] + cells["c2"][c] + cells["c4"]) / ci2 ** 2 + \
-            2 * cells["ota_noise_int2_v2"] * share2 ** 2
+        noise1[c] = 2 * kt * (cells["c3"][c] + dac_total) / ci1 ** 2 + cells["ota_noise_int1_v2"]
+        noise2[c] = 2 * kt * (cells["c1"] + cells["c2"][c] + cells["c4"]) / ci2 ** 2 + cells["ota_noise_int2_v2"]
         if not all(np.isfinite([k1, k2, k3, k4, noise1[c], noise2[c]])) or min(k1, k2, k3, k4) <= 0:
             raise AssembleError(f"channel {c}: coefficients or noise not positive and finite")
     ci_mean = float(np.mean([cells["ci1"][c] + fringe[c] for c in CHANNELS]))

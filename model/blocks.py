@@ -43,7 +43,8 @@ RAIL_MARGIN = 0.45
 SWEEP_STEP = 0.01
 # Band of the OTA noise that reaches the samples. CDS clamps each amplifier once a slot, which
 # takes its offset and its flicker noise out (a high-pass far above the flicker corner), so the
-# thermal part is integrated from 10 kHz up to where the loop has long rolled off.
+# thermal part is integrated from 10 kHz up to where the loop has long rolled off. The flicker
+# noise still above 10 kHz is 3 to 4% of that variance at tt.
 NOISE_FSTART = 1e4
 NOISE_FSTOP = 1e9
 DENSITY_FREQ = 1e6
@@ -81,7 +82,7 @@ TRAN_STEP_NS = 10.0
 TRAN_MAX_NS = 50.0
 
 
-NOISE_FIGURES = ["op_o1", "op_o2", "op_vbn", "int1_total", "int2_total", "ugb2", "ph2"]
+NOISE_FIGURES = ["int1_total", "int2_total", "ugb2", "ph2"]
 
 
 class BlockError(wholechip.BenchError):
@@ -487,8 +488,10 @@ def ota_dc_deck(runner, vdd, netlist_text):
     """The OTA in feedback with its inputs at VAG, as in the integrators, output swept.
 
     A DC source between the output and the inverting input sets u = out - VAG, so that the
-    inputs stay at VAG as in the chip; a plain follower would sweep the input common mode with
-    the output and read the input pair's headroom as amplifier error.
+    inputs stay at VAG as in the chip, where the integrators hold both inputs there. A plain
+    follower sweeps the input common mode with the output: its NMOS pair runs out of headroom
+    below an input of about 0.75 V, and the error reads 51 mV at u = -1.1 V (tt), which no
+    integrator of this chip ever sees. There is no resistive load in the chip, so DC needs none.
     """
     low, high = swing(vdd)
     ports = _ota(netlist_text, runner.netlist)
@@ -498,26 +501,45 @@ def ota_dc_deck(runner, vdd, netlist_text):
              f"vinp inp 0 {vag}",
              "vu out inn 0",
              _ota_line("xota", ports, "inp", "inn", "out"),
-             # Capacitive loads only, as in the chip; they carry no DC
-             "cload out 0 1.4p",
              ".control", "set numdgt=12",
              f"dc vu {low:.4f} {high:.4f} {SWEEP_STEP:g}",
              f"let out_u = v(out) - {vag}",
              "let in_err = v(inp) - v(inn)",
              "wrdata ota_dc.txt out_u in_err",
+             # Print the operating point at u = 0, the noise deck's starting guess
+             "op", "print all",
              "rusage totiter", ".endc", ".end"]
-    runner.run("ota_dc", "\n".join(lines) + "\n")
+    output = runner.run("ota_dc", "\n".join(lines) + "\n")
     _, (u, e) = read_table(runner.folder / "ota_dc.txt", 2)
-    return u, e
+    return u, e, operating_point(output)
+
+
+def operating_point(output):
+    """Node voltages of the bias cell and the OTA from an op's 'print all', by name."""
+    nodes = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*((?:xbias|xota)\.[a-z0-9_.]+|vb[np]c?[np]?)\s*=\s*(\S+)\s*", line, re.I)
+        if match and "#" not in match.group(1):
+            nodes[match.group(1).lower()] = spice_number(match.group(2))
+    if not any(name.startswith("xota.") for name in nodes) or not any(name.startswith("xbias.") for name in nodes):
+        raise BlockError("the OTA deck printed no operating point of the OTA and the bias cell")
+    return nodes
 
 
 # ---------------------------------------------------------------------------------------------
 # OTA: noise in the integrating loops of channel D
 
-def ota_noise_deck(runner, netlist_text, dac_cu_d):
+def ota_noise_deck(runner, netlist_text, dac_cu_d, start):
     vag = wholechip.VAG
     ports = _ota(netlist_text, runner.netlist)
     _, _, wci, lci = cap_size(CELLS / "integrator.sp", "integrator", "xcid")
+    _, core = subckt(read_cell(CELLS / "integrator.sp"), "integrator", "integrator.sp")
+    switch = {}
+    for name in ("xsxd", "xsvd"):
+        _, model, params = instance(core, name, "integrator")
+        if model.lower() != "tgate" or not {"wn", "wp"} <= set(params):
+            raise BlockError(f"{name} in integrator.sp is no tgate with wn and wp")
+        switch[name] = f"tgate wn={params['wn']} wp={params['wp']}"
     _, _, w3, l3 = cap_size(CELLS / "flip_hold.sp", "flip_hold", "xc3d")
     _, _, w1, l1 = cap_size(CELLS / "branches.sp", "branches", "xc1")
     _, _, w2, l2 = cap_size(CELLS / "branches.sp", "branches", "xc2d")
@@ -538,7 +560,10 @@ def ota_noise_deck(runner, netlist_text, dac_cu_d):
              "* INT1 integrating channel D: CI out to X1, C3D and D's DAC on X1, C2D sampling V1",
              f"vin1 inp1 0 dc {vag} ac 1",
              _ota_line("xota1", ports, "inp1", "x1", "o1"),
-             f"xci1 x1 o1 cap_cmim w={wci} l={lci}",
+             "* CI behind its two closed channel switches, whose resistance limits the noise it stores",
+             f"xsx1 x1 cx1 vdd 0 vdd 0 {switch['xsxd']}",
+             f"xci1 cx1 cy1 cap_cmim w={wci} l={lci}",
+             f"xsv1 cy1 o1 vdd 0 vdd 0 {switch['xsvd']}",
              f"rdc1 o1 x1 {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
              f"xc3d1 x1 vag cap_cmim w={w3} l={l3}",
              dac_line,
@@ -551,7 +576,9 @@ def ota_noise_deck(runner, netlist_text, dac_cu_d):
              _ota_line("xota2", ports, "inp2", "x2", "a2"),
              "vinj a2b a2 dc 0 ac 0",
              "iinj 0 a2 dc 0 ac 0",
-             f"xci2 x2 a2b cap_cmim w={wci} l={lci}",
+             f"xsx2 x2 cx2 vdd 0 vdd 0 {switch['xsxd']}",
+             f"xci2 cx2 cy2 cap_cmim w={wci} l={lci}",
+             f"xsv2 cy2 a2b vdd 0 vdd 0 {switch['xsvd']}",
              f"rdc2 a2b x2 {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
              f"xc12 x2 vag cap_cmim w={w1} l={l1}",
              f"xc2d2 x2 vag cap_cmim w={w2} l={l2}",
@@ -563,14 +590,12 @@ def ota_noise_deck(runner, netlist_text, dac_cu_d):
              f"cwo2 a2b 0 {WIRE_F:g}"]
     # No KLU here: it breaks .noise
     control = [".control", "set numdgt=12", "set units=degrees",
-               # The operating point, for its check: each amplifier's output near VAG
-               "op", "let op_o1 = v(o1)", "let op_o2 = v(a2b)", "let op_vbn = v(vbn)",
-               "print op_o1", "print op_o2", "print op_vbn",
                # Each noise analysis makes two plots: the spectra, then the integrated totals
-               f"noise v(o1) vin1 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
+               # Take the noise across CI, which is what a channel keeps when its switches open
+               f"noise v(cy1,cx1) vin1 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
                "setplot noise1", "wrdata ota_noise_int1.txt onoise_spectrum",
                "setplot noise2", "let int1_total = onoise_total", "print int1_total",
-               f"noise v(a2b) vin2 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
+               f"noise v(cy2,cx2) vin2 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
                "setplot noise3", "wrdata ota_noise_int2.txt onoise_spectrum inoise_spectrum",
                "setplot noise4", "let int2_total = onoise_total", "print int2_total",
                "alter vin1 acmag=0", "alter vin2 acmag=0",
@@ -585,13 +610,19 @@ def ota_noise_deck(runner, netlist_text, dac_cu_d):
                "rusage totiter", ".endc", ".end"]
     # Every analysis solves its own operating point, and Newton's method from zero does not find
     # the bias cell's: go straight to gmin stepping rather than fail 500 times first. (Source
-    # stepping, four times cheaper at tt, failed at the slow corner and in a mismatch sample.)
+    # stepping, four times cheaper at tt, failed at the slow corner and in a mismatch sample, and
+    # ngspice then took a transient operating point that had not settled; check_log refuses one.)
+    # Start both loops from the OTA deck's operating point: in a mismatch sample gmin stepping
+    # alone found none
+    guess = {name: value for name, value in start.items() if not name.startswith("xota.")}
+    for loop in ("xota1", "xota2"):
+        guess.update({name.replace("xota.", f"{loop}.", 1): value for name, value in start.items()
+                      if name.startswith("xota.")})
+    guess.update({node: vag for node in ("x1", "cx1", "cy1", "o1", "x2", "cx2", "cy2", "a2", "a2b")})
+    lines.append(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(guess.items())))
     text = "\n".join(lines + control).replace("OP_OPTIONS", ".options noopiter") + "\n"
     output = runner.run("ota_noise", text)
     values = read_values(output, NOISE_FIGURES, "ota_noise deck")
-    for name in ("op_o1", "op_o2"):
-        if abs(values[name] - vag) > 0.1:
-            raise BlockError(f"ota_noise deck: {name} = {values[name]:.4f} V, not near VAG: no operating point")
     f1, (d1,) = read_table(runner.folder / "ota_noise_int1.txt", 1)
     f2, (d2, i2) = read_table(runner.folder / "ota_noise_int2.txt", 2)
     for f, d, n in ((f1, d1, "INT1 output"), (f2, d2, "INT2 output"), (f2, i2, "INT2 input")):
@@ -842,17 +873,23 @@ def _env_float(env, name):
 
 
 def simulate(env, folder):
-    """Run the block decks at the corner and sample of `env`; return the model's parameters."""
+    """Run the block decks at the corner and sample of `env`; return the model's parameters.
+
+    SI units. ci1, ci2, c2, c3, cu: dicts by channel; c3 is C3 plus its top plate's load; cu is
+    each trim_dac instance's cu parameter in cells/blume.sp. dac[channel]["pos"|"neg"]: V1's
+    change in one frame from the half unit and bits 1, 2, 4, 8, signs as measured. ota_swing_v:
+    [lowest, highest] u swept. runs: each deck with its CPU seconds.
+    """
     vdd = _env_float(env, "SIGNOFF_VDD")
     runner = Runner(env, folder)
     netlist_text = Path(runner.netlist).read_text()
     units = dac_units()
 
     caps = caps_deck(runner)
-    u, e = ota_dc_deck(runner, vdd, netlist_text)
+    u, e, start = ota_dc_deck(runner, vdd, netlist_text)
     poly = fit_error_poly(u, e)
     a0 = local_gain(u, e)
-    noise = ota_noise_deck(runner, netlist_text, units["d"])
+    noise = ota_noise_deck(runner, netlist_text, units["d"], start)
     dac, _ = dac_deck(runner, netlist_text, units)
 
     result = {
