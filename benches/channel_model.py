@@ -4,6 +4,7 @@
 import concurrent.futures
 import json
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -85,8 +86,8 @@ def main():
         charges_run = pool.submit(residual.simulate, env, subfolder(folder, "residual"))
         cells = blocks.simulate(env, subfolder(folder, "blocks"))
         comparator = comparator_block.simulate(env, folder)
-        settling = settling_block.simulate(env, subfolder(folder, "settling"))
-        flip = flip_block.simulate(env, subfolder(folder, "flip"))
+        settling = settling_block.simulate(env, subfolder(folder, "settling"), cells["operating_point"])
+        flip = flip_block.simulate(env, subfolder(folder, "flip"), cells["operating_point"])
         charges = charges_run.result()
 
     print(f"model: settling {settling['settle']:.2e} of a step left, {settling['memory']:+.2e} carried across the clamp; "
@@ -133,6 +134,8 @@ def main():
     print(f"crosstalk_db = {talk:.2f}")
     print(f"noise_uv = {noise * 1e6:.4f}")
     print(f"thd_db = {max(thd.values()):.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: the simulations of this run took {used.ru_utime + used.ru_stime:.0f} s of CPU", flush=True)
 
 
 if __name__ == "__main__":

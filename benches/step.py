@@ -66,7 +66,7 @@ def model_step(env, folder):
         return path
 
     cells = blocks.simulate(env, subfolder("model_blocks"))
-    settling = settling_block.simulate(env, subfolder("model_settling"))
+    settling = settling_block.simulate(env, subfolder("model_settling"), cells["operating_point"])
     charges = residual.simulate(env, subfolder("model_residual"), modes=("normal",))
     params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
                                  assemble.plate_coupling(env["SIGNOFF_NETLIST"]),

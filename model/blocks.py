@@ -1,19 +1,4 @@
-"""Block simulations for the channel model
-
-`simulate(env, folder)` runs four small ngspice decks at the corner and mismatch sample that
-signoff gives the `model` bench, one after another on one thread each, and returns the model's
-parameters in SI units:
-
-- `caps`: the integrating capacitors, C1, C2, C4 between their plates, and C3 with its top-plate
-  parasitic on the flip_hold block (AC at 100 kHz)
-- `ota_dc`: the OTA's DC gain and its input error polynomial over the output swing
-- `ota_noise`: the OTA's thermal noise at each integrator's output for channel D (.noise), its
-  input density and the INT2 loop's unity-gain frequency
-- `dac`: each channel's trim DAC on the shared trim bus into an OTA with a 4 pF CI (transient)
-
-Every size is read from the cell files at run time, so that a change of a cell is followed.
-The decks are built as text here and written into `folder/blocks`.
-"""
+"""Block simulations of the capacitors, the amplifier and the trim DACs for the channel model"""
 
 import math
 import os
@@ -514,6 +499,24 @@ def ota_dc_deck(runner, vdd, netlist_text):
     return u, e, operating_point(output)
 
 
+def core_nodeset(start, instance, netlist):
+    """A .nodeset line that starts a drawn core's amplifier and the bias cell at the OTA deck's
+    operating point. The extraction names the amplifier's nodes xota_NAME."""
+    text = Path(netlist).read_text()
+    drawn = set(re.findall(r"\bxota_(\w+)", text))
+    if not drawn:
+        raise BlockError(f"{netlist} holds no drawn amplifier nodes (xota_...)")
+    guess = {}
+    for name, value in start.items():
+        if name.startswith("xota."):
+            node = name.split(".", 1)[1]
+            if node in drawn:
+                guess[f"{instance}.xota_{node}"] = value
+        else:
+            guess[name] = value
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(guess.items()))
+
+
 def operating_point(output):
     """Node voltages of the bias cell and the OTA from an op's 'print all', by name."""
     nodes = {}
@@ -908,6 +911,7 @@ def simulate(env, folder):
         "ota_noise_int2_v2": noise["ota_noise_int2_v2"],
         "ota_density_v2hz": noise["ota_density_v2hz"],
         "ota_ugb_hz": noise["ota_ugb_hz"],
+        "operating_point": start,
         "runs": runner.runs,
     }
     _check_finite(result)

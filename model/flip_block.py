@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import wholechip as wc
+from model.blocks import core_nodeset
 
 CLOCK_S = 62.5e-9
 SLOT_CYCLES = 32
@@ -64,8 +65,10 @@ xhold vo vag x1 vos p1l p1lb 0 vdd 0 vdd 0 vdd p2l p2lb 0 vdd 0 vdd 0 vdd
 vvo vo_s 0 {vo}
 rvo vo_s vo 100
 
-* Start every plate that floats at the operating point at VAG, where it floats in operation
+* Start every plate that floats at the operating point at VAG, where it floats in operation,
+* and the amplifier at the OTA deck's operating point
 .ic {floating}
+{nodeset}
 .save v(xint1.xa) v(xint1.ya)
 .control
 tran 2n {stop:.3f}u 0 5n
@@ -123,14 +126,14 @@ def levels():
     return "pwl(" + " ".join(f"{t * 1e9:.3f}n {v:g}" for t, v in points) + ")"
 
 
-def simulate(env, folder):
+def simulate(env, folder, start):
     """INT1's charge from one flip against the held level: its square term and C3's share."""
     folder = Path(folder)
     stop = START_S + SLOTS * SLOT_CYCLES * CLOCK_S
     path = folder / "flip.sp"
     floating = [f"xint1.{plate}{c}" for c in wc.CHANNELS for plate in "xy"]
     floating += [f"xhold.c3{plate}{c}" for c in wc.CHANNELS for plate in "tmb"]
-    path.write_text(DECK.format(options=wc.BLOCK_OPTIONS, floating=" ".join(f"v({node})=1.5" for node in floating), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+    path.write_text(DECK.format(options=wc.BLOCK_OPTIONS, nodeset=core_nodeset(start, "xint1", env["SIGNOFF_NETLIST"]), floating=" ".join(f"v({node})=1.5" for node in floating), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                                 flip_hold=ROOT / "cells" / "flip_hold.sp", vo=levels(),
                                 stop=stop * 1e6 - 0.2, waves="flip.txt", **controls(float(env["SIGNOFF_VDDD"]))))
     wc.run_blocks([path])

@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import wholechip as wc
+from model.blocks import core_nodeset
 
 STEP_AT = 1.5e-6
 A_OPENS = 2.4375e-6
@@ -67,6 +68,9 @@ xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=4u l=0.4u
 rpin out pin 500
 cpin pin 0 4p
 
+* Start the amplifier at the operating point of the OTA deck: in one mismatch sample the core
+* otherwise settled with its virtual ground 150 mV below VAG
+{nodeset}
 .save v(out) v(xdut.xa) v(xdut.ya) v(xdut.xb) v(xdut.yb)
 .control
 tran 2n {stop}u 0 5n
@@ -83,9 +87,9 @@ class SettlingError(wc.BenchError):
     pass
 
 
-def write_deck(env, folder, name, high, low):
+def write_deck(env, folder, name, high, low, start):
     path = Path(folder) / f"{name}.sp"
-    path.write_text(DECK.format(options=wc.BLOCK_OPTIONS, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], high=high, low=low,
+    path.write_text(DECK.format(nodeset=core_nodeset(start, "xdut", env["SIGNOFF_NETLIST"]), options=wc.BLOCK_OPTIONS, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], high=high, low=low,
                                 stop=STOP_US, waves=f"{name}.txt"))
     return path
 
@@ -104,10 +108,11 @@ def read(path):
     }
 
 
-def simulate(env, folder):
+def simulate(env, folder, start):
     """Unsettled share and carried share of each integrator, from a rising and a falling step."""
     # Step INT1 by +0.5 V and by -0.5 V, which keeps its output 1 V from either rail
-    paths = [write_deck(env, folder, "settle_rise", 2.0, 1.0), write_deck(env, folder, "settle_fall", 1.0, 2.0)]
+    paths = [write_deck(env, folder, "settle_rise", 2.0, 1.0, start),
+             write_deck(env, folder, "settle_fall", 1.0, 2.0, start)]
     wc.run_blocks(paths)
     rise, fall = (read(Path(folder) / f"{name}.txt") for name in ("settle_rise", "settle_fall"))
     step = rise["a_moved"] - fall["a_moved"]

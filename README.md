@@ -36,9 +36,10 @@ two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the logic and the integrator layout, runs the whole-circuit step response at tt (about 25 minutes on two cores), prints its figures and writes `build/step_tt.png`, whatever rows are still open |
-| `make test` | runs the tests of the measurement code and the layout scripts |
+| `make test` | runs the tests of the measurement code, the channel model, its co-simulation and the layout scripts |
 
-Other targets: `make signoff` runs both configurations whole, `make layout` draws and extracts the
+Other targets: `make model` runs the channel model at tt (its block simulations, then the
+calibration search co-simulated in Icarus, about 6 CPU minutes), `make signoff` runs both configurations whole, `make layout` draws and extracts the
 integrator core, `make layout_png` redraws `doc/integrator_layout.png`, `make gmid` sweeps the kit's
 gm/ID tables, `make comparator` runs the comparator's bench with its mismatch samples, `make
 crossings` runs each block's shortest bench at the crossings of the corner ranges
@@ -106,35 +107,72 @@ met its row there. The integrator core's layout is described in `doc/integrator_
 
 ## What changed in this cut
 
-The logic's reset, clamp and preamp-reset outputs are active low, so that a chip whose logic
-outputs are all low has both integrators reset and clamped, the DAC tops and the comparator's
-inputs at VAG and the comparator's selects open; the whole circuit has an operating point at every
-corner. The four trim DACs share one 5-bit bottom-plate bus. Every comparator read ends a clock
-before INT1's channel switches open. C3's calibration gate equals its normal one. The level
-shifters' input inverters are thin-oxide devices, as in the logic. The integrator core is drawn
-and simulated from its extraction in both integrators. In the core's layout, x and every top
-plate keep a vss guard stub between themselves and any stub that moves, which gave back the 0.6 dB
-of centre gain that the first drawn core had lost (`doc/notes/centre-gain.md`). The logic's
-outputs come 0.1 ns after the clock, which ended the solver stops at logic edges
-(`doc/notes/solver-stops.md`), and the calibration pass runs at `reltol=1e-3`
-(`doc/notes/cal-pass-accuracy.md`). The core's out is guarded like x: the late switches' and the
-clamp's gate lines beside it had put about 0.9 fC into every channel each slot, most of the
-extracted core's offset (`doc/notes/out-coupling-offset.md`). A power-on hold (`cells/por.sp`)
-keeps reset and both clamps on while the 1.2 V logic supply is low or fails, which the `powerup`
-bench checks (`doc/notes/power-up-late-logic.md`). One calibration pass on the whole circuit read
-every residual within 0.04 step of the INT1 half that CI runs (`doc/notes/int1-half-check.md`).
-The logic has a reset test in Icarus (`benches/logic.py`), which a planted fault that drops the
-trim codes' reset must fail.
-`doc/design_review.rst` holds the review of the first cut and of these changes, and `doc/notes/`
-one note for each design failure met.
+The channel model is built, with its block simulations and the calibration search co-simulated
+in Icarus, and judges the specification's calibration, crosstalk, noise and distortion rows at
+every corner and in ten mismatch samples (the `model` bench, below). The `step` bench no longer
+reads an output offset from its fit, which had taken INT2's constant charge for one
+(`doc/notes/normal-mode-charge.md`): it reads INT1's charge a frame from V1 and VO, and compares
+channel D's step and every channel's charge with the model. Parallel runs in one folder write
+`.spiceinit` once before they start (`doc/notes/spiceinit-race.md`), and a whole-circuit run may
+hold 16 logic time reversals for each frame it spans, none longer than half a clock. The planted
+fault `tests/faults/trim_bus_references_swapped.patch` exchanges the trim bus's two references,
+which turns every DAC's sign, and must fail `cal_offset` through the DAC's block simulation.
+`doc/design_review.rst` holds the review of the corners and the drawn core, and `doc/notes/` one
+note for each design failure met; `doc/notes/simulation-cost.md` keeps the cost trials of the
+whole-circuit benches.
+
+## Channel model
+
+The model in `model/` advances the four channels frame by frame, in the order of their slots, as
+charge balances on X1 and X2 (`model/channel.py`). INT1 adds, each frame, the flipped hold
+(-k3 VO), the trim, its residual charge, a term in the square of the held VO, the settling memory
+of the previous channel and the coupling from the channels beside it; INT2 adds k1 times the
+input, k2 V1 and its own residual charge, and C4 damps it. Both integrators solve their finite
+gain from the amplifier's error against its output, which also carries the output nonlinearity.
+With the output taken at the end of P2 in frame n and the input sampled in P1 of the same frame,
+the loop realises z H(z), which has the specification's magnitude.
+
+The `model` bench (`benches/channel_model.py`) makes every parameter from block simulations at
+the corner and mismatch sample that signoff gives it, then runs the search of
+`rtl/blume_logic.sv` in Icarus through cocotb with the model as its plant (`model/cosim.py`). The
+logic's controls drive the model frame by frame, and the model's comparator answers each
+decision with its offset and a seeded noise draw. Each channel's offset is then read in normal
+operation with the codes that the search chose.
+
+| Parameter | Block simulation |
+|---|---|
+| k1 to k4, CI, the DAC units | AC of each cap_cmim as the cells size it, C3 with its top-plate load on the flip hold; CI with the capacitance that the extracted core adds across its plates (`model/blocks.py`) |
+| amplifier gain and output nonlinearity | DC sweep of the OTA with its non-inverting input at VAG, fitted to fifth order |
+| settling memory, carry across the clamp | the extracted core, a +0.5 V and a -0.5 V step on channel A, then channel B after the clamp (`model/settling_block.py`) |
+| residual charge in each mode | one frame of every channel's P1 and P2 after a frame that sets its state: the whole circuit in normal operation, the INT1 half in calibration, both started mid-frame by the logic (`model/residual.py`) |
+| charge against the held VO | channel A's flip hold and INT1 holding 0, +0.5 and -0.5 V (`model/flip_block.py`) |
+| DAC step of each bit and sign | each channel's DAC on the shared trim bus into an OTA and CI, the bus driven as the logic drives it |
+| comparator offset and noise | auto-zero and two one-step reads through the chip's sense path, and `.noise` of the preamp with the auto-zero pair's kT/C (`model/comparator_block.py`) |
+| amplifier noise | `.noise` of each integrating loop of channel D, the noise left across CI from 10 kHz to 1 GHz |
+| coupling between channels | the extracted plate-to-plate capacitance, or where the extractor sees none behind its shields, a floor from the geometry: the fringe between facing top plates over the grounded shield, 0.17 fF (`model/coupling_floor.py`) |
+
+The figures are `offset_before_mv` and `offset_after_mv` (worst channel), `cal_time_us` (reset
+release to `cal_done`), `crosstalk_db` (channel A at 2 Vpp and 1 kHz, B at 1.5 kHz, B's output at
+1 kHz against A's, by a coherent DFT of 1000 demultiplexed frames, `model/spectrum.py`), `thd_db`
+(2 Vpp output at each channel's centre, worst channel) and `noise_uv`. The noise at channel D's
+centre is an estimate: every frame's kT/C of the branches (sampled and transferred) and the
+noise that `.noise` leaves across CI are taken as white sample sequences, folded onto the 125 kHz
+output sequence and shaped by the loop, one-sided.
 
 ## How the figures are measured
 
 The `step` bench applies +0.5 V and -0.5 V steps to all four inputs in two runs, demultiplexes
 OUT at the end of each channel's P2 for 16 frames after two reset frames, and fits half the
 difference of the two runs to the second-order recurrence of H(z). The gain error is taken at each
-channel's nominal centre. Half the sum of the two runs, fitted with the same poles and a constant
-term, gives each channel's output offset in normal operation at zero trim (`offset_X_mv`).
+channel's nominal centre. It also reads each channel's V1 near the end of its P1 and takes INT1's
+charge a frame in normal operation at zero trim: V1's change less the C3 term, on the half-sum of
+the two runs, with C3's share fitted on their difference. That charge is fitted as a constant plus
+a term in the square of the VO that C3 held, because the switches' charge moves with that level,
+and the constant is printed in steps of 1 mV at the output (`charge_X_steps`); the output's
+even-order term is fitted apart (`even_X_per_v`). Beside the runs, the bench builds the model
+from block simulations of its own, runs channel D's step on it (`agree_pct`, the largest
+difference over the 16 frames against the transistors' peak) and compares the model's
+normal-mode charge of each channel with the transistors' (`charge_gap_steps`).
 
 The `cal_pass` bench runs on the INT1 half. A ramp of two frames with no trim and two with +8
 steps reads each channel's residual and the DAC's own step from V1's steady slope, leaving out
@@ -156,72 +194,7 @@ The `settle` bench holds each integrating phase for 3 us, reads the error at 1 u
 value and takes the last exit from the 1 mV band; the `core` bench does the same on the extracted
 core alone. The comparator bench drives V1 and its VAG twin through the chip's own sense gates.
 
-## Simulation cost
-
-The whole circuit has 695 MOS devices, 70 cap_cmim and 9 rppd (the first cut had 770 MOS; the
-power-on hold added 9), and its INT1 half 594 MOS. The integrator core's extraction has 104 transistors, one for each finger;
-`layout/merge_fingers.py` joins them into the schematic's 47 devices with the same widths, junction
-areas and finger counts, and keeps every extracted capacitor.
-
-The table gives ngspice's `rusage all` for 24.5 us of the `idd` bench at tt, one run each, on this
-machine with six to ten other runs beside it, so read it to about 20%. Its analysis time is elapsed
-time, which overstates CPU time when more runs than cores share the machine
-(`doc/notes/charge-tolerance.md`).
-
-| Circuit and settings | Analysis s | s per us | Accepted points | Rejected points |
-|---|---|---|---|---|
-| first cut, 770 MOS (wall time, no `rusage`) | about 180 | about 7.3 | | |
-| shared trim bus, safe power-up state, schematic core, 686 MOS | 198.7 | 8.1 | 9297 | 3720 |
-| the same with `xtrtol=7` (given up, see `doc/notes/xspice-trtol.md`) | 143.9 | 5.9 | 4292 | 1643 |
-| extracted core with merged fingers, thin-oxide shifter inputs, `xtrtol=7` | 122.2 | 5.0 | 5007 | 1660 |
-
-Each slot holds six clock periods with switch edges, and about 50 (with `xtrtol=7`) to 110 (without)
-of a slot's time points fall in each of them; the other 26 clock periods take about 3 each. The
-target of 4 s of CPU a simulated microsecond is not met: the truncation tolerance that would have
-halved the time points moved the step's gain by 0.5 dB.
-
-In the CI run on d60eaa4 (ngspice's trtol=1 for XSPICE decks, logic outputs 0.1 ns after the
-clock, 8 cores with up to 16 runs at once) the `idd` bench at tt took 192.7 s of analysis for its
-24.5 us (7.9 s a microsecond, 10313 accepted and 3935 rejected points), each step run at tt about
-1010 s for 144 us (7.0 s a microsecond), and the calibration pass at tt 301 s for its 56 us ramp
-and 1170 s for each 96 us pass, which shared the machine with 15 other runs.
-`cal_pass` at `reltol=1e-3` took about a third fewer time points than at `reltol=3e-4` (25149
-against 36494 for the ramp at tt). A step bench of one 1 V step, with the offset taken from the
-fit's constant term, was tried to halve the step's cost and given up: channel A's offset settles
-over about 26 frames, and in 16 frames its rise was read as the poles (2.6 dB of gain error).
-
-Three more settings were tried on the work tree of d69c697, one run each, and given up. The
-`idd` bench at tt took 49836 Newton iterations (155.9 s) as it stands, 48985 with a maximum step
-of 60 ns in place of 20 ns, and the same 49836 with Gear of order 3, which ngspice did not use.
-Trapezoidal integration took 21% fewer iterations in the step runs at tt and 20% fewer in the
-calibration pass at fast, but it moved channel A's gain error from 0.134 to 0.091 dB, its centre
-from 999 to 993 Hz and its offset from -10.68 to -11.09 mV, moved the fast ramp's residuals by up
-to 0.15 step, and left 114 to 191 logic time reversals in each run, more than the 100 that the
-benches accept (Gear: at most 91).
-
-In the CI run on d60eaa4 the blume configuration took 2622 s on 8 cores, `.ci/run` 45 minutes,
-and `times` gave 318 CPU minutes for all of `.ci/run`, nearly all of it ngspice (601 minutes and
-83 minutes on 06e8c17); on d69c697, 2762 s and 332 CPU minutes. In the CI run on 86fd983 the blume
-configuration took 3626 s and `times` gave 437 CPU minutes, with the same Newton iterations in
-every run as before (for example 214269 against 215874 in the positive pass at tt). This machine
-had become slower: the same `idd` deck took 155.9 s at 16:15 and 253.6 s at 18:25 that day, each
-time with no other run beside it; on c06330f it took 187.1 s (49901 iterations) alone at 20:18
-on 2026-12-23. In the CI run on 1fcae49 the blume configuration took 3167 s, `.ci/run` 54 minutes,
-and `times` gave 386 CPU minutes. Of the whole-circuit runs' 6.27 million Newton iterations,
-`cal_pass` took 4.36 million (24 runs), `step` 1.76 million (6 runs) and `idd` 0.15 million (3 runs).
-The CI run on 6e40576, whose benches and circuit are those of 1fcae49, gave the same figures in
-2984 s for the blume configuration, 51 minutes for `.ci/run` and 362 CPU minutes.
-
-Five more settings were tried on the calibration ramp at tt of c06330f, one run each, and given up
-(`doc/notes/charge-tolerance.md`). A charge tolerance of 3e-14 C or 1e-13 C in place of ngspice's
-1e-14 C took 20% or 38% fewer Newton iterations, but moved channel A's residual by 0.16 or 0.42
-step, where a run at 1e-15 C read within 0.02 step of the default, and at 1e-13 C the rising step
-run at tt stopped twice with "timestep too small". `xtrtol=2` took 10% fewer iterations and moved
-channel A's residual by 0.19 step; logic edges of 4 ns were slower than those of 2 ns; `abstol=1e-11`
-saved 0.4%. Six of the 32 clock periods of a slot hold nearly all points, most of them within 5 ns
-of a logic edge and within 5 ns of the late taps' edge; the levers left are fewer devices
-switching at an edge and fewer edge instants, both changes of the architecture. The budget of 240 CPU
-minutes and the 40 minutes on 8 cores are missed, and `ci-cpu-budget` in `signoff/pending` says so.
+COST_SECTION
 
 ## Layout of the project
 
@@ -230,7 +203,8 @@ minutes and the 40 minutes on 8 cores are missed, and `ci-cpu-budget` in `signof
 | `cells/` | one SPICE subcircuit a file, each device with the reason for its size |
 | `rtl/` | the timing, calibration and trim logic in SystemVerilog |
 | `benches/` | plain ngspice decks, the command benches, the board decks they include, the logic's wrapper and its Icarus reset test |
-| `tools/` | the measurement code that the benches share: deck assembly, demultiplexing, H(z) fit, settling and calibration readings |
+| `tools/` | the measurement code that the benches share: deck assembly, demultiplexing, H(z) fit, charge, settling and calibration readings |
+| `model/` | the channel model, its block simulations, the co-simulation of the search in Icarus through cocotb, and the spectrum code |
 | `layout/` | the gdstk script that draws the integrator core, its PCell maker and the finger merge |
 | `tests/` | pytest tests of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
