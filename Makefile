@@ -37,7 +37,7 @@ step: rtl layout
 model: rtl layout
 	signoff sim --out build/model $(CONFIG) model --corner tt --samples 0
 
-test: deps
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout

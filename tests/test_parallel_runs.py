@@ -64,3 +64,14 @@ def test_reversals_are_counted_per_frame():
         wc.check_time_reversals(line * 33, "log", 2.0)
     with pytest.raises(wc.BenchError, match="longest|up to"):
         wc.check_time_reversals("time reversal (1.000e-06->0.960e-06)\n", "log", 2.0)
+
+
+def test_logic_is_named_from_the_run_folder(tmp_path):
+    # ngspice lowers the case of sim_args, so the logic must not be named by an absolute path
+    folder = tmp_path / "Run.ABC"
+    folder.mkdir()
+    line = wc.logic_model(["+trim=0"])
+    assert f'"{wc.LOGIC_NAME}"' in line and line == line.lower()
+    wc.prepare_folder(folder)
+    assert (folder / wc.LOGIC_NAME).read_bytes() == wc.vvp_path().read_bytes()
+    assert (folder / ".spiceinit").is_file()

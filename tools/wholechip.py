@@ -78,8 +78,14 @@ def signed_code(steps, half=False):
     return (sign << 5) | (int(half) << 4) | magnitude
 
 
+# ngspice lowers the case of sim_args, so a path with capitals names no file and the logic never
+# starts (a clone under /tmp/ci.J6Ia hung every run). Each run folder gets its own copy of the
+# logic, named from the folder.
+LOGIC_NAME = "./blume_cosim.vvp"
+
+
 def logic_model(plusargs):
-    args = " ".join(f'"{a}"' for a in [str(vvp_path())] + plusargs)
+    args = " ".join(f'"{a}"' for a in [LOGIC_NAME] + plusargs)
     # Outputs 0.1 ns after the clock. d_cosim issues an output at once when the solver's step ends
     # less than this delay after the clock, and then the solver stopped at the output's instant
     # (timestep too small): in every fast-corner ramp tried with 1.5 ns or more, now and then with
@@ -124,6 +130,18 @@ def deck(title, env, levels, plusargs, saves, written, stop_us, waves_name, dut=
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def prepare_folder(folder):
+    """Write a run folder's .spiceinit and its copy of the logic once, before any run in it starts."""
+    write_spiceinit(folder)
+    source = vvp_path().read_bytes()
+    target = Path(folder) / LOGIC_NAME
+    if target.is_file() and target.read_bytes() == source:
+        return
+    scratch = target.with_name(f".{target.name}.{os.getpid()}")
+    scratch.write_bytes(source)
+    os.replace(scratch, target)
 
 
 def write_spiceinit(folder):
@@ -182,7 +200,7 @@ def _attempt_deck(deck_path, index):
 
 def run_ngspice(deck_path):
     """Run a deck and return how many attempts it took."""
-    write_spiceinit(Path(deck_path).parent)
+    prepare_folder(Path(deck_path).parent)
     return _run_attempts(deck_path)
 
 
@@ -203,7 +221,7 @@ def run_ngspice_parallel(deck_paths):
     """Run independent decks at once, one ngspice thread each; return the most attempts any took."""
     import concurrent.futures
     for folder in {Path(path).parent for path in deck_paths}:
-        write_spiceinit(folder)
+        prepare_folder(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(deck_paths)) as pool:
         futures = [pool.submit(_run_attempts, path) for path in deck_paths]
         failures, attempts = [], []

@@ -1,0 +1,5 @@
+# C3's top-plate load is half its allowance
+
+`cells/flip_hold.sp` sizes each C3 10 fF under k3 x CI, for the top-plate switches and wiring that carry their charge into X1. The model's capacitor deck measured about 5 fF on each top plate at tt (2.9 fF of the two open switches and 2 fF of wire), so C3 with its load is 4.1% under k3 x CI on channel A, 2.1% on B, 0.8% on C and 0.5% on D. The flip-hold deck, which flips a held level onto INT1, reads channel A's share as 0.03114 at tt, and the step's fit on transistors 0.03118, both 2% under the nominal 0.0318. The flip counts the switches' charge that moves in proportion to the held level, which the AC deck does not see.
+
+The trim DAC's units were sized from the nominal C3, so one step is 1.046 mV at the output on A and 1.005 mV on D. Channel A's centre sits 0.6% low at tt. Both stay well inside their rows and the search rounds with the DAC's own step, so C3 was not resized.
