@@ -499,14 +499,15 @@ def ota_dc_deck(runner, vdd, netlist_text):
     return u, e, operating_point(output)
 
 
-def core_nodeset(start, instance, netlist):
-    """A .nodeset line that starts a drawn core's amplifier and the bias cell at the OTA deck's
-    operating point. The extraction names the amplifier's nodes xota_NAME."""
+def core_start(start, instance, netlist, held):
+    """An .ic line that starts a drawn core's amplifier and the bias cell at the OTA deck's
+    operating point, and the nodes in held at VAG. The extraction names the amplifier's nodes
+    xota_NAME."""
     text = Path(netlist).read_text()
     drawn = set(re.findall(r"\bxota_(\w+)", text))
     if not drawn:
         raise BlockError(f"{netlist} holds no drawn amplifier nodes (xota_...)")
-    guess = {}
+    guess = dict.fromkeys(held, wholechip.VAG)
     for name, value in start.items():
         if name.startswith("xota."):
             node = name.split(".", 1)[1]
@@ -514,7 +515,7 @@ def core_nodeset(start, instance, netlist):
                 guess[f"{instance}.xota_{node}"] = value
         else:
             guess[name] = value
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(guess.items()))
+    return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(guess.items()))
 
 
 def operating_point(output):

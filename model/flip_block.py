@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import wholechip as wc
-from model.blocks import core_nodeset
+from model.blocks import core_start
 
 CLOCK_S = 62.5e-9
 SLOT_CYCLES = 32
@@ -66,9 +66,9 @@ vvo vo_s 0 {vo}
 rvo vo_s vo 100
 
 * Start every plate that floats at the operating point at VAG, where it floats in operation,
-* and the amplifier at the OTA deck's operating point
+* and the amplifier at the OTA deck's operating point with its loop at VAG
 .ic {floating}
-{nodeset}
+{start}
 .save v(xint1.xa) v(xint1.ya)
 .control
 tran 2n {stop:.3f}u 0 5n
@@ -133,7 +133,7 @@ def simulate(env, folder, start):
     path = folder / "flip.sp"
     floating = [f"xint1.{plate}{c}" for c in wc.CHANNELS for plate in "xy"]
     floating += [f"xhold.c3{plate}{c}" for c in wc.CHANNELS for plate in "tmb"]
-    path.write_text(DECK.format(options=wc.BLOCK_OPTIONS, nodeset=core_nodeset(start, "xint1", env["SIGNOFF_NETLIST"]), floating=" ".join(f"v({node})=1.5" for node in floating), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+    path.write_text(DECK.format(options=wc.BLOCK_OPTIONS, start=core_start(start, "xint1", env["SIGNOFF_NETLIST"], ["x1", "v1"]), floating=" ".join(f"v({node})=1.5" for node in floating), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                                 flip_hold=ROOT / "cells" / "flip_hold.sp", vo=levels(),
                                 stop=stop * 1e6 - 0.2, waves="flip.txt", **controls(float(env["SIGNOFF_VDDD"]))))
     wc.run_blocks([path])

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import wholechip as wc
-from model.blocks import core_nodeset
+from model.blocks import core_start
 
 STEP_AT = 1.5e-6
 A_OPENS = 2.4375e-6
@@ -68,9 +68,12 @@ xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=4u l=0.4u
 rpin out pin 500
 cpin pin 0 4p
 
-* Start the amplifier at the operating point of the OTA deck: in one mismatch sample the core
-* otherwise settled with its virtual ground 150 mV below VAG
-{nodeset}
+* Start the amplifier at the operating point of the OTA deck, its loop and every capacitor plate
+* at VAG, and go straight to gmin stepping. In some mismatch samples ngspice's operating point
+* for this deck was otherwise a second solution, with the virtual ground 150 mV below VAG and
+* drifting, or none.
+.options noopiter
+{start}
 .save v(out) v(xdut.xa) v(xdut.ya) v(xdut.xb) v(xdut.yb)
 .control
 tran 2n {stop}u 0 5n
@@ -81,6 +84,7 @@ rusage all
 """
 
 NAMES = ["out", "xa", "ya", "xb", "yb"]
+PLATES = [f"xdut.{plate}{c}" for c in "abcd" for plate in "xy"]
 
 
 class SettlingError(wc.BenchError):
@@ -89,7 +93,7 @@ class SettlingError(wc.BenchError):
 
 def write_deck(env, folder, name, high, low, start):
     path = Path(folder) / f"{name}.sp"
-    path.write_text(DECK.format(nodeset=core_nodeset(start, "xdut", env["SIGNOFF_NETLIST"]), options=wc.BLOCK_OPTIONS, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], high=high, low=low,
+    path.write_text(DECK.format(start=core_start(start, "xdut", env["SIGNOFF_NETLIST"], PLATES + ["x", "out"]), options=wc.BLOCK_OPTIONS, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], high=high, low=low,
                                 stop=STOP_US, waves=f"{name}.txt"))
     return path
 

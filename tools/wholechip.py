@@ -242,7 +242,12 @@ def run_blocks(deck_paths):
         write_spiceinit(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(deck_paths)) as pool:
         futures = [pool.submit(_run_once, path, Path(path).with_suffix(".log")) for path in deck_paths]
-        return [future.result() for future in futures]
+        logs = [future.result() for future in futures]
+    # A failed operating point becomes a transient one silently, which need not be settled
+    for path, text in zip(deck_paths, logs):
+        if "Transient op started" in text:
+            raise BenchError(f"ngspice found no operating point, only a transient one; see {Path(path).with_suffix('.log')}")
+    return logs
 
 
 def report_cost(text, deck_path):
