@@ -292,7 +292,8 @@ order.
      - ``tests/test_charge_read.py`` on the ideal recurrence (INT1 charge alone read exactly,
        INT2 charge alone read as none, an even-order output term and a square charge term
        reported and not absorbed, V1 paired with another frame's VO refused); ``step`` beside
-       ``cal_pass`` and the model (row ``charge_agreement``)
+       ``cal_pass`` and the model (row ``charge_agreement``, met at tt and slow, missed at
+       fast by 0.08 step and listed in ``signoff/pending``)
    * - 26
      - ``step`` and ``cal_pass`` start two ngspice runs in one folder, and each rewrote
        ``.spiceinit`` as it started. One run of a mismatch sample at the fast corner read the

@@ -35,7 +35,7 @@ two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the logic and the integrator layout, runs the whole-circuit step response at tt (about 25 minutes on two cores), prints its figures and writes `build/step_tt.png`, whatever rows are still open |
+| `make` | installs the Python packages, builds the logic and the integrator layout, runs the whole-circuit step response at tt with the model's channel D beside it (about 30 minutes on three cores), prints its figures and writes `build/step_tt.png`, whatever rows are still open |
 | `make test` | runs the tests of the measurement code, the channel model, its co-simulation and the layout scripts |
 
 Other targets: `make model` runs the channel model at tt (its block simulations, then the
@@ -54,16 +54,29 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-1fcae49 with an empty HOME (SIGNOFF OPEN, every open item in `signoff/pending`), whose every
-transistor figure equals that of the CI run on 86fd983; `crossings` is `make crossings` on the
-work tree before 86fd983's guards around out (`doc/crossings.md`).
+e566621 with an empty HOME, which ended SIGNOFF FAIL on `charge_agreement` alone, since listed in `signoff/pending`; `crossings` is
+`make crossings` on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model
+figures come from block simulations of the same corner and sample.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
+| cal_offset | worst channel's output offset after calibration, search co-simulated (model) | 2 mV | 0.38 mV | 0.68 mV | 0.33 mV | CI |
+| cal_offset_mismatch | the same, 10 samples at tt (model) | 2 mV | 0.17 to 1.15 mV | | | CI |
+| pretrim_offset (stretch) | worst channel's output offset before calibration (model) | printed | 3.60 mV | 0.17 mV | 8.58 mV | CI |
+| pretrim_offset_mismatch (stretch) | the same, 10 samples at tt (model) | printed | 1.34 to 5.99 mV | | | CI |
+| cal_time | reset release to `cal_done`, logic in Icarus (model) | 500 us | 384.0 us | 384.0 us | 384.0 us | CI |
+| cal_time_mismatch | the same, 10 samples at tt | 500 us | 384.0 us in every sample | | | CI |
+| crosstalk | B's output at 1 kHz against A's, coupling floor 0.17 fF (model) | -55 dB | -83.8 dB | -83.9 dB | -83.1 dB | CI |
+| crosstalk_stretch | the same | -65 dB | met | met | met | CI |
+| noise | output density at channel D's centre, estimate (model) | 4 uV/rtHz | 3.39 | 2.84 | 3.94 | CI |
+| noise_stretch | the same | 3 uV/rtHz | missed | met | missed | CI |
+| thd | worst channel at its centre, 2 Vpp output (model) | -50 dB | -63.2 dB | -61.3 dB | -63.1 dB | CI |
 | function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.078 dB | | | CI |
 | function | the same at every corner | 1.0 dB | 0.078 dB | 0.089 dB | 0.120 dB | CI |
 | step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.81 % | 0.58 % | CI |
 | step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.40 % | 0.30 % | 0.72 % | CI |
+| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.60 % | 0.53 % | 0.66 % | CI |
+| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.21 step | 0.17 step | 0.58 step, missed | CI |
 | settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.327 us | 0.195 us | CI |
 | settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.304 us | 0.397 us | 0.234 us | CI |
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.9 dB | CI |
@@ -79,26 +92,36 @@ work tree before 86fd983's guards around out (`doc/crossings.md`).
 | powerup (own) | reset and clamp taps safe with the 1.2 V supply late, then failed (1 us and 1 ms ramps) | 2.7 V | 3.3 V | 3.0 V | 3.6 V | CI |
 | logic_reset | output bits unknown at a clock edge with reset released, after reset at power-up, in calibration and in normal operation (Icarus) | 0 | 0 | | | CI |
 
-Every whole-circuit run of that CI run started and finished on its first attempt. The
-calibration pass read all 64 decisions right (three corners and five samples, both polarities),
-with left residuals between 0.53 and 0.97 step and one-time steps after the auto-zero and
-decision frames of at most 13.4 uV. The comparator's offset referred to V1 was 10.4 uV at tt.
+The planted fault that exchanges the trim bus's references turned `cal_offset` from met to
+failed at every corner (19.9, 16.3 and 25.0 mV at tt, slow and fast, against 0.38, 0.68 and 0.33 mV): every DAC then adds to the residual, and the search ends at the largest code.
 
-Each channel's output offset in normal operation at zero trim (the step bench) beside the
-residual that calibration mode reads (the `cal_pass` ramp), both from CI:
+Each channel at each corner, all from CI: INT1's charge a frame in normal operation at zero trim
+and no signal, from the transistors (`step`) and from the model's block runs, beside the
+residual that calibration reads on transistors (`cal_pass`), and the model's output offset
+before and after calibration with the code that the search chose. A step is 1 mV at the output.
 
-| Channel | tt: normal | tt: calibration | slow: normal | slow: calibration | fast: normal | fast: calibration |
-|---|---|---|---|---|---|---|
-| A | -2.36 mV | -3.12 steps | +0.84 mV | +0.12 steps | -6.71 mV | -7.79 steps |
-| B | -1.38 mV | -1.73 steps | +0.15 mV | -0.10 steps | -3.68 mV | -4.09 steps |
-| C | -0.68 mV | -0.71 steps | -0.10 mV | -0.15 steps | -1.46 mV | -1.53 steps |
-| D | -0.27 mV | -0.31 steps | -0.00 mV | -0.04 steps | -0.65 mV | -0.69 steps |
+| Channel | Corner | step: charge (steps) | model: charge (steps) | cal_pass: residual (steps) | model: before (mV) | model: after (mV) | code | model: mode difference (steps) |
+|---|---|---|---|---|---|---|---|---|
+| A | tt | -3.40 | -3.60 | -3.12 | -3.60 | +0.08 | 19 (+3.5) | -0.24 |
+| B | tt | -1.86 | -1.93 | -1.73 | -1.93 | -0.38 | 17 (+1.5) | -0.11 |
+| C | tt | -0.74 | -0.75 | -0.71 | -0.75 | -0.24 | 16 (+0.5) | -0.01 |
+| D | tt | -0.30 | -0.31 | -0.31 | -0.31 | +0.20 | 16 (+0.5) | +0.01 |
+| A | slow | +0.17 | +0.00 | +0.12 | +0.00 | -0.53 | 48 (-0.5) | -0.05 |
+| B | slow | -0.08 | -0.17 | -0.10 | -0.17 | -0.68 | 48 (-0.5) | -0.03 |
+| C | slow | -0.14 | -0.17 | -0.15 | -0.17 | +0.34 | 16 (+0.5) | +0.00 |
+| D | slow | -0.03 | -0.04 | -0.04 | -0.04 | +0.46 | 16 (+0.5) | +0.01 |
+| A | fast | -8.00 | -8.58 | -7.79 | -8.58 | +0.33 | 24 (+8.5) | -0.33 |
+| B | fast | -4.18 | -4.41 | -4.09 | -4.41 | +0.21 | 20 (+4.5) | -0.16 |
+| C | fast | -1.55 | -1.59 | -1.53 | -1.59 | -0.08 | 17 (+1.5) | -0.03 |
+| D | fast | -0.69 | -0.70 | -0.69 | -0.70 | -0.20 | 16 (+0.5) | +0.01 |
 
-A step is 1 mV at the output, so the two modes differ by at most 1.1 mV (channel A at fast), and
-every offset lies well inside the trim range of +/-15 mV. With out guarded in the core's layout,
-channel A's offset at tt fell from -10.68 mV to -2.36 mV (`doc/notes/out-coupling-offset.md`).
-The step bench runs at `reltol=1e-3`, so read its offsets to about 0.5 mV (trapezoidal
-integration read channel A's 0.4 mV apart from Gear's).
+The model reads channel A's normal-mode charge 0.58 step above the transistors' at the fast corner, so
+`charge_agreement` is missed there: the model's k3 on A, from the capacitor deck, is 2.6% under the
+transistors' fit, and its residual run reads 4.5% more charge (`doc/notes/c3-top-plate.md`).
+The normal-mode charge and the calibration-mode residual differ by at most 0.28 step on the
+transistors (channel A at tt), normal operation the larger on channels A and B at tt and fast, so a channel calibrated in one
+mode keeps well within the 2 mV row in the other. Every offset before calibration lies inside the
+trim range of +/-15.5 steps, the largest 8.6 mV on channel A at the fast corner.
 
 The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
 met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
@@ -194,7 +217,20 @@ The `settle` bench holds each integrating phase for 3 us, reads the error at 1 u
 value and takes the last exit from the 1 mV band; the `core` bench does the same on the extracted
 core alone. The comparator bench drives V1 and its VAG twin through the chip's own sense gates.
 
-COST_SECTION
+## Simulation cost
+
+The whole circuit has 695 MOS devices, 70 cap_cmim and 9 rppd, and its INT1 half 594 MOS; a
+whole-circuit run costs about 7 s of CPU a simulated microsecond, nearly all of it in the six
+clock periods of each slot that hold switch edges. The trials of settings that were made to
+lower it are in `doc/notes/simulation-cost.md`.
+
+A run of the `model` bench took 318 to 337 s of CPU in CI, against a target of 2 minutes. Its two
+residual runs (the whole circuit for 15.6 us and the INT1 half for 14.7 us) took 284 s of CPU
+together at tt on a development run, and the block decks and the co-simulation the rest. In the CI run on e566621 the
+blume configuration took 4150 s on 8 cores, `.ci/run` about 72 minutes, and `times` gave 502
+CPU minutes for all of `.ci/run` (386 on 1fcae49, before the model). The budget of 240 CPU
+minutes and the 30 minutes that the specification aims at are missed, and `ci-cpu-budget` in
+`signoff/pending` says so.
 
 ## Layout of the project
 
