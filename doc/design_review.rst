@@ -178,8 +178,8 @@ its logs, with a rerun of ``cal_pass`` at the fast corner with V1 saved.
      - Both gates 2u/4u; each channel's output offset in normal operation at zero trim is fitted
        from the sum of the rising and falling step runs and printed beside the calibration-mode
        residual.
-     - ``step`` prints ``offset_X_mv``, ``cal_pass`` prints ``residual_X_steps``; the model's
-       ``cal_offset`` rows are pending
+     - ``step`` prints ``charge_X_steps`` (read from V1 since row 25), ``cal_pass`` prints
+       ``residual_X_steps``; the model's ``cal_offset`` rows, met in CI
    * - 18
      - With all logic outputs low every switch was open and both amplifiers open loop, so the
        whole circuit had no operating point and runs restarted from initial conditions.
