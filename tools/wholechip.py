@@ -80,7 +80,7 @@ def signed_code(steps, half=False):
 
 # ngspice lowers the case of sim_args, so a path with capitals names no file and the logic never
 # starts (a clone under /tmp/ci.J6Ia hung every run). Each run folder gets its own copy of the
-# logic, named from the folder.
+# logic, and the decks name it relative to the folder that ngspice runs in.
 LOGIC_NAME = "./blume_cosim.vvp"
 
 
