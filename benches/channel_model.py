@@ -90,14 +90,15 @@ def main():
         flip = flip_block.simulate(env, subfolder(folder, "flip"), cells["operating_point"])
         charges = charges_run.result()
 
+    fringe = assemble.own_plates(env["SIGNOFF_NETLIST"])
     print(f"model: settling {settling['settle']:.2e} of a step left, {settling['memory']:+.2e} carried across the clamp; "
           f"comparator offset {comparator['offset_v'] * 1e6:+.1f} uV, noise {comparator['noise_v'] * 1e6:.1f} uV rms; "
           f"INT1 charge {flip['charge_square'] * 1e6:+.0f} uV a frame per V^2 of the held VO, C3 {flip['k3']:.5f} of CI "
-          f"on channel A from the flip against {cells['c3']['a'] / cells['ci1']['a']:.5f} from the capacitors",
+          f"on channel A from the flip against {flip['k3'] - assemble.flip_shift(cells, fringe, flip):.5f} from the "
+          f"capacitors",
           flush=True)
     params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
-                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"]),
-                                 assemble.own_plates(env["SIGNOFF_NETLIST"]), charges, comparator, flip)
+                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"]), fringe, charges, comparator, flip)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
     model_params = Params.from_dict(params)
 

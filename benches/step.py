@@ -16,7 +16,7 @@ import charge_read
 import demux
 import hz_fit
 import wholechip as wc
-from model import assemble, blocks, residual, settling_block
+from model import assemble, blocks, flip_block, residual, settling_block
 from model.channel import CHANNELS, Blume, Params
 
 RELEASE_CYCLES = 3
@@ -67,10 +67,13 @@ def model_step(env, folder):
 
     cells = blocks.simulate(env, subfolder("model_blocks"))
     settling = settling_block.simulate(env, subfolder("model_settling"), cells["operating_point"])
+    flip = flip_block.simulate(env, subfolder("model_flip"), cells["operating_point"])
     charges = residual.simulate(env, subfolder("model_residual"), modes=("normal",))
     params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
                                  assemble.plate_coupling(env["SIGNOFF_NETLIST"]),
-                                 assemble.own_plates(env["SIGNOFF_NETLIST"]), charges)
+                                 assemble.own_plates(env["SIGNOFF_NETLIST"]), charges, flip=flip)
+    print(f"model: C3 {params['channels']['a']['k3']:.5f} of CI on channel A from the flip, "
+          f"{flip['charge_square'] * 1e6:+.0f} uV a frame per V^2 of the held VO", flush=True)
     model = Params.from_dict(params)
     zero = dict.fromkeys(CHANNELS, 0)
     steps = {sign: Blume(model).run({c: np.full(RUN_FRAMES, sign * STEP_V) for c in CHANNELS}, zero, RUN_FRAMES)

@@ -58,6 +58,23 @@ def plate_coupling(netlist):
     return max(extracted, floor)
 
 
+def flip_shift(cells, fringe, flip):
+    """C3's share of CI that the flip reads on channel A beyond its capacitors' share.
+
+    The switches carry a charge in proportion to the level that C3 held, which the capacitor
+    deck does not see. The switches and CI are alike in every channel, so channel A's excess
+    is added to every channel's share.
+    """
+    if not flip:
+        return 0.0
+    capacitors = cells["c3"]["a"] / (cells["ci1"]["a"] + fringe["a"])
+    shift = flip["k3"] - capacitors
+    if not np.isfinite(shift) or abs(shift) > 0.1 * capacitors:
+        raise AssembleError(f"the flip reads C3's share on channel A as {flip['k3']:.5f} against "
+                            f"{capacitors:.5f} from the capacitors, more than 10% apart")
+    return float(shift)
+
+
 def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=None, comparator=None, flip=None):
     """The model's parameters; with no charges, comparator or flip those terms are zero.
 
@@ -66,11 +83,13 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
     """
     temperature = temperature_c + 273.15
     channels, noise1, noise2 = {}, {}, {}
+    k3_shift = flip_shift(cells, fringe, flip)
     for c in CHANNELS:
         ci1, ci2 = cells["ci1"][c] + fringe[c], cells["ci2"][c] + fringe[c]
-        k1, k2, k3, k4 = cells["c1"] / ci2, cells["c2"][c] / ci2, cells["c3"][c] / ci1, cells["c4"] / ci2
+        k1, k2, k4 = cells["c1"] / ci2, cells["c2"][c] / ci2, cells["c4"] / ci2
+        k3 = cells["c3"][c] / ci1 + k3_shift
         dac_total = DAC_UNITS * cells["cu"][c]
-        load1 = 1 + k3 + dac_total / ci1
+        load1 = 1 + cells["c3"][c] / ci1 + dac_total / ci1
         load2 = 1 + k1 + k2 + k4
         q1_normal = q1_cal = q2 = 0.0
         if charges is not None:

@@ -100,6 +100,26 @@ def test_parameters_refuse_a_missing_capacitor():
         parameters(27, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
 
 
+def test_flip_adds_channel_a_excess_to_every_channel():
+    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
+             "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
+             "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
+             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "ota_noise_int1_v2": 1e-9,
+             "ota_noise_int2_v2": 1e-9,
+             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    fringe = dict.fromkeys(CHANNELS, 0.0)
+    settling = {"settle": 0.0, "memory": 0.0}
+    plain = parameters(27, cells, settling, 0.0, fringe)["channels"]
+    flip = {"k3": 0.031, "charge_square": -3e-4}
+    shifted = parameters(27, cells, settling, 0.0, fringe, flip=flip)["channels"]
+    assert shifted["a"]["k3"] == pytest.approx(0.031)
+    for c in CHANNELS:
+        assert shifted[c]["k3"] - plain[c]["k3"] == pytest.approx(0.031 - 0.03)
+        assert shifted[c]["load1"] == plain[c]["load1"]
+    with pytest.raises(AssembleError):
+        parameters(27, cells, settling, 0.0, fringe, flip={"k3": 0.036, "charge_square": 0.0})
+
+
 def test_coupling_floor_falls_as_the_shield_rises_and_needs_its_inputs(tmp_path):
     low = coupling_floor.floor_farads(51.6, 8.0, 1.34, 1.0, 4.1)
     high = coupling_floor.floor_farads(51.6, 8.0, 1.34, 2.0, 4.1)
