@@ -56,19 +56,20 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
 e566621 with an empty HOME, which ended SIGNOFF FAIL on `charge_agreement` alone, since listed in `signoff/pending`; `crossings` is
 `make crossings` on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model
-figures come from block simulations of the same corner and sample.
+figures come from block simulations of the same corner and sample. The model rows (cal_offset to
+thd) are from the model bench of CI on b92c079, whose model takes C3's share from the flip deck.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
-| cal_offset | worst channel's output offset after calibration, search co-simulated (model) | 2 mV | 0.38 mV | 0.68 mV | 0.33 mV | CI |
-| cal_offset_mismatch | the same, 10 samples at tt (model) | 2 mV | 0.17 to 1.15 mV | | | CI |
-| pretrim_offset (stretch) | worst channel's output offset before calibration (model) | printed | 3.60 mV | 0.17 mV | 8.58 mV | CI |
-| pretrim_offset_mismatch (stretch) | the same, 10 samples at tt (model) | printed | 1.34 to 5.99 mV | | | CI |
+| cal_offset | worst channel's output offset after calibration, search co-simulated (model) | 2 mV | 0.38 mV | 0.67 mV | 0.32 mV | CI |
+| cal_offset_mismatch | the same, 10 samples at tt (model) | 2 mV | 0.17 to 1.12 mV | | | CI |
+| pretrim_offset (stretch) | worst channel's output offset before calibration (model) | printed | 3.50 mV | 0.17 mV | 8.31 mV | CI |
+| pretrim_offset_mismatch (stretch) | the same, 10 samples at tt (model) | printed | 1.34 to 5.81 mV | | | CI |
 | cal_time | reset release to `cal_done`, logic in Icarus (model) | 500 us | 384.0 us | 384.0 us | 384.0 us | CI |
 | cal_time_mismatch | the same, 10 samples at tt | 500 us | 384.0 us in every sample | | | CI |
-| crosstalk | B's output at 1 kHz against A's, coupling floor 0.17 fF (model) | -55 dB | -83.8 dB | -83.9 dB | -83.1 dB | CI |
+| crosstalk | B's output at 1 kHz against A's, coupling floor 0.17 fF (model) | -55 dB | -83.7 dB | -83.8 dB | -83.0 dB | CI |
 | crosstalk_stretch | the same | -65 dB | met | met | met | CI |
-| noise | output density at channel D's centre, estimate (model) | 4 uV/rtHz | 3.39 | 2.84 | 3.94 | CI |
+| noise | output density at channel D's centre, estimate (model) | 4 uV/rtHz | 3.39 | 2.84 | 3.95 | CI |
 | noise_stretch | the same | 3 uV/rtHz | missed | met | missed | CI |
 | thd | worst channel at its centre, 2 Vpp output (model) | -50 dB | -63.2 dB | -61.3 dB | -63.1 dB | CI |
 | function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.078 dB | | | CI |
