@@ -76,8 +76,8 @@ thd) are from the model bench of CI on b92c079, whose model takes C3's share fro
 | function | the same at every corner | 1.0 dB | 0.078 dB | 0.089 dB | 0.120 dB | CI |
 | step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.81 % | 0.58 % | CI |
 | step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.40 % | 0.30 % | 0.72 % | CI |
-| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.60 % | 0.53 % | 0.66 % | CI |
-| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.21 step | 0.17 step | 0.58 step, missed | CI |
+| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.47 % | 0.41 % | 0.51 % | CI (b92c079) |
+| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.11 step | 0.17 step | 0.31 step | CI (b92c079) |
 | settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.327 us | 0.195 us | CI |
 | settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.304 us | 0.397 us | 0.234 us | CI |
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.9 dB | CI |
@@ -103,26 +103,27 @@ before and after calibration with the code that the search chose. A step is 1 mV
 
 | Channel | Corner | step: charge (steps) | model: charge (steps) | cal_pass: residual (steps) | model: before (mV) | model: after (mV) | code | model: mode difference (steps) |
 |---|---|---|---|---|---|---|---|---|
-| A | tt | -3.40 | -3.60 | -3.12 | -3.60 | +0.08 | 19 (+3.5) | -0.24 |
-| B | tt | -1.86 | -1.93 | -1.73 | -1.93 | -0.38 | 17 (+1.5) | -0.11 |
+| A | tt | -3.40 | -3.50 | -3.12 | -3.50 | +0.08 | 19 (+3.5) | -0.24 |
+| B | tt | -1.86 | -1.90 | -1.73 | -1.90 | -0.38 | 17 (+1.5) | -0.11 |
 | C | tt | -0.74 | -0.75 | -0.71 | -0.75 | -0.24 | 16 (+0.5) | -0.01 |
 | D | tt | -0.30 | -0.31 | -0.31 | -0.31 | +0.20 | 16 (+0.5) | +0.01 |
-| A | slow | +0.17 | +0.00 | +0.12 | +0.00 | -0.53 | 48 (-0.5) | -0.05 |
-| B | slow | -0.08 | -0.17 | -0.10 | -0.17 | -0.68 | 48 (-0.5) | -0.03 |
-| C | slow | -0.14 | -0.17 | -0.15 | -0.17 | +0.34 | 16 (+0.5) | +0.00 |
-| D | slow | -0.03 | -0.04 | -0.04 | -0.04 | +0.46 | 16 (+0.5) | +0.01 |
-| A | fast | -8.00 | -8.58 | -7.79 | -8.58 | +0.33 | 24 (+8.5) | -0.33 |
-| B | fast | -4.18 | -4.41 | -4.09 | -4.41 | +0.21 | 20 (+4.5) | -0.16 |
-| C | fast | -1.55 | -1.59 | -1.53 | -1.59 | -0.08 | 17 (+1.5) | -0.03 |
+| A | slow | +0.17 | -0.00 | +0.12 | -0.00 | -0.52 | 48 (-0.5) | -0.05 |
+| B | slow | -0.08 | -0.17 | -0.10 | -0.17 | -0.67 | 48 (-0.5) | -0.03 |
+| C | slow | -0.14 | -0.17 | -0.15 | -0.17 | +0.33 | 16 (+0.5) | -0.00 |
+| D | slow | -0.03 | -0.04 | -0.04 | -0.04 | +0.46 | 16 (+0.5) | +0.00 |
+| A | fast | -8.00 | -8.31 | -7.79 | -8.31 | +0.32 | 24 (+8.5) | -0.33 |
+| B | fast | -4.18 | -4.34 | -4.09 | -4.34 | +0.20 | 20 (+4.5) | -0.17 |
+| C | fast | -1.55 | -1.58 | -1.53 | -1.58 | -0.08 | 17 (+1.5) | -0.03 |
 | D | fast | -0.69 | -0.70 | -0.69 | -0.70 | -0.20 | 16 (+0.5) | +0.01 |
 
-The model reads channel A's normal-mode charge 0.58 step above the transistors' at the fast corner, so
-`charge_agreement` is missed there: the model's k3 on A, from the capacitor deck, is 2.6% under the
-transistors' fit, and its residual run reads 4.5% more charge (`doc/notes/c3-top-plate.md`).
+The per-channel table is from CI on b92c079. The model reads channel A's normal-mode charge 0.31
+step above the transistors' at the fast corner, within `charge_agreement`'s 0.5 step: its C3 share
+now comes from the flip deck, and its residual run still reads 3 to 4% more charge than the step
+runs (`doc/notes/c3-top-plate.md`).
 The normal-mode charge and the calibration-mode residual differ by at most 0.28 step on the
 transistors (channel A at tt), normal operation the larger on channels A and B at tt and fast, so a channel calibrated in one
 mode keeps well within the 2 mV row in the other. Every offset before calibration lies inside the
-trim range of +/-15.5 steps, the largest 8.6 mV on channel A at the fast corner.
+trim range of +/-15.5 steps, the largest 8.3 mV on channel A at the fast corner.
 
 The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
 met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
