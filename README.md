@@ -57,7 +57,9 @@ The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean c
 e566621 with an empty HOME, which ended SIGNOFF FAIL on `charge_agreement` alone, since listed in `signoff/pending`; `crossings` is
 `make crossings` on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model
 figures come from block simulations of the same corner and sample. The model rows (cal_offset to
-thd) are from the model bench of CI on b92c079, whose model takes C3's share from the flip deck.
+thd), the agreement rows and the per-channel table are from CI on a clean clone of b92c079 (empty
+HOME), which ended SIGNOFF OPEN with every open item in `signoff/pending`, in 4158 s on 8 cores and
+482 CPU minutes; its model takes C3's share from the flip deck.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
