@@ -168,7 +168,7 @@ operation with the codes that the search chose.
 
 | Parameter | Block simulation |
 |---|---|
-| k1 to k4, CI, the DAC units | AC of each cap_cmim as the cells size it, C3 with its top-plate load on the flip hold; CI with the capacitance that the extracted core adds across its plates (`model/blocks.py`) |
+| k1 to k4, CI, the DAC units | AC of each cap_cmim as the cells size it, C3 with its top-plate load on the flip hold; CI with the capacitance that the extracted core adds across its plates (`model/blocks.py`); k3 of every channel raised by channel A's excess on the flip hold (next row) |
 | amplifier gain and output nonlinearity | DC sweep of the OTA with its non-inverting input at VAG, fitted to fifth order |
 | settling memory, carry across the clamp | the extracted core, a +0.5 V and a -0.5 V step on channel A, then channel B after the clamp (`model/settling_block.py`) |
 | residual charge in each mode | one frame of every channel's P1 and P2 after a frame that sets its state: the whole circuit in normal operation, the INT1 half in calibration, both started mid-frame by the logic (`model/residual.py`) |
