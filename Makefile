@@ -5,7 +5,7 @@ CONFIG := signoff/blume.toml
 STEP_OUT := build/step
 STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all deps rtl step model test signoff gmid comparator crossings whole_pass layout layout_png clean
+.PHONY: all deps rtl step model test signoff gmid comparator crossings whole_pass layout layout_png flow logic_png clean
 
 all: deps step
 
@@ -39,6 +39,12 @@ model: rtl layout
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
+
+# Write doc/datasheet.md and its plots from a sign-off run; give COMMIT when the run records none
+.PHONY: datasheet
+DATASHEET_RUN ?= build/signoff/blume
+datasheet:
+	$(PYTHON) tools/datasheet.py $(DATASHEET_RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 signoff: rtl layout
 	signoff run $(CONFIG)
@@ -81,6 +87,20 @@ build/layout/integrator_lvs.sp: cells/tgate.sp cells/ota.sp cells/integrator.sp
 layout_png: build/layout/integrator.gds
 	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd out=doc/integrator_layout.png -r layout/snapshot.py
+
+# Run the logic through the kit's OpenROAD flow to a routed block and time it at the slow and
+# fast corners
+FLOW_OUT := build/flow_run
+FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/results/ihp-sg13g2/blume_logic/base/6_final.gds
+
+flow:
+	signoff sim --out $(FLOW_OUT) $(CONFIG) flow --corner tt
+
+# Picture of the routed logic for the documents
+logic_png:
+	@test -f $(FLOW_GDS) || { echo "no routed logic at $(FLOW_GDS): run make flow"; exit 1; }
+	klayout -zz -rd gds=$(FLOW_GDS) -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+		-rd out=doc/logic_layout.png -rd size=500 -r flow/snapshot.py
 
 clean:
 	rm -rf build
