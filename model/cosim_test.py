@@ -119,6 +119,8 @@ async def _calibrate(dut, result):
     pending_cmp = None
     rising = RisingEdge(clk)
     read_only = ReadOnly()
+    trim_history = []
+    last_trim = None
 
     for clock in range(1, max_clocks + 1):
         await rising
@@ -134,8 +136,14 @@ async def _calibrate(dut, result):
                 raise CosimCheckError(
                     f"output {name} is {handle.value} at clock edge {clock} after the reset release")
 
+        # Record every change of the trim codes with its time from the release
+        trim = h_trim.value.to_unsigned()
+        if trim != last_trim:
+            trim_history.append({"time_us": (get_sim_time("ps") - t_release) / 1e6,
+                                 "codes": [(trim >> (6 * ch)) & 0x3F for ch in range(4)]})
+            last_trim = trim
+
         if h_cal_done.value:
-            trim = h_trim.value.to_unsigned()
             t_done = get_sim_time("ps")
             for ch in range(4):
                 if az_count[ch] != PASSES or dec_count[ch] != PASSES:
@@ -149,6 +157,7 @@ async def _calibrate(dut, result):
                 clocks=clock,
                 frames=frames,
                 decisions=decisions,
+                trim_history=trim_history,
             )
             return
 
@@ -210,7 +219,8 @@ async def _calibrate(dut, result):
                 raise CosimCheckError(f"plant.decide({ch}) answered {answer!r}, not 0 or 1")
             answer = int(answer)
             pending_cmp = answer
-            decisions.append({"channel": ch, "pass": dec_count[ch], "answer": answer})
+            decisions.append({"channel": ch, "pass": dec_count[ch], "answer": answer,
+                              "time_us": (get_sim_time("ps") - t_release) / 1e6})
             dec_count[ch] += 1
         prev_latch = latch
 
