@@ -44,7 +44,10 @@ integrator core, `make layout_png` redraws `doc/integrator_layout.png`, `make gm
 gm/ID tables, `make comparator` runs the comparator's bench with its mismatch samples, `make
 crossings` runs each block's shortest bench at the crossings of the corner ranges
 (`doc/crossings.md`) and `make whole_pass` runs the calibration pass on the whole circuit at tt
-(`doc/notes/int1-half-check.md`). `bash .ci/run` is what CI runs.
+(`doc/notes/int1-half-check.md`). `make flow` takes the logic through the kit's OpenROAD flow (the `flow` bench, about 1.6 minutes on
+2 cores) and `make logic_png` redraws `doc/logic_layout.png` from it. `make datasheet` writes
+`doc/datasheet.md` and its plots in `doc/datasheet/` from a sign-off run (`DATASHEET_RUN=`, default
+`build/signoff/blume`; give `COMMIT=` when the run records no commit). `bash .ci/run` is what CI runs.
 
 ## Results
 
@@ -181,6 +184,32 @@ release to `cal_done`), `crosstalk_db` (channel A at 2 Vpp and 1 kHz, B at 1.5 k
 centre is an estimate: every frame's kT/C of the branches (sampled and transferred) and the
 noise that `.noise` leaves across CI are taken as white sample sequences, folded onto the 125 kHz
 output sequence and shaped by the loop, one-sided.
+
+## Logic
+
+The timing and calibration logic (`rtl/blume_logic.sv`) has two benches. The `logic` bench runs
+the reset test in Icarus and a self-checking cocotb testbench (`benches/logic_testbench.py`) around
+the model's plant with ideal channel numbers: 39 cases of `tests/cases/logic_cases.toml` (seed
+4817) with residuals across and past the +/-15.5-step range, opposite signs in every set,
+residuals on and beside code boundaries, 25 uV rms comparator noise, the trim load port and the
+skip path. Each channel's code must be the search code that leaves the least residual, or its
+neighbour where the residual lies within 4 sigma of the decision noise of their boundary, and
+`cal_done` must rise 384.03 us after reset release (16.03 us on the skip path). The planted fault
+`tests/faults/half_unit_with_sign.patch` sets the half unit with the sign, and turned `failures`
+from 0 to 42 in 22 of the 39 cases (bench run by hand on a patched copy).
+
+The `flow` bench (`flow/run.py`) runs the kit's stock OpenROAD flow with the slow and fast corners,
+a 62.5 ns clock and a 5% derate, then times the routed block at each corner alone.
+
+| Figure (`signoff sim ... flow`, work tree of 751570f) | Slow | Fast |
+|---|---|---|
+| Setup slack | 18.27 ns | 19.76 ns |
+| Hold slack | 0.31 ns | 0.10 ns |
+| Routing and electrical violations | 0 | 0 |
+
+The routed block holds 493 cells in a core of 109 x 106 um (`doc/logic_layout.png`). Load codes
+through `trim_load` only together with `cal_skip`: the search starts from whatever the registers
+hold. No KLayout DRC or LVS has been run on the routed logic.
 
 ## How the figures are measured
 
