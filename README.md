@@ -57,12 +57,11 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-e566621 with an empty HOME, which ended SIGNOFF FAIL on `charge_agreement` alone, since listed in `signoff/pending`; `crossings` is
-`make crossings` on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model
-figures come from block simulations of the same corner and sample. The model rows (cal_offset to
-thd), the agreement rows and the per-channel table are from CI on a clean clone of b92c079 (empty
-HOME), which ended SIGNOFF OPEN with every open item in `signoff/pending`, in 4158 s on 8 cores and
-482 CPU minutes; its model takes C3's share from the flip deck.
+bb21f7b with an empty HOME, which ended SIGNOFF PASS for both configurations with the five planted
+faults caught, in 5337 s on 8 cores for the blume configuration; `crossings` is `make crossings`
+on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model figures come from
+block simulations of the same corner and sample. `doc/datasheet.md` gives every row with its
+margin, view and run folder, generated from the same run.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
@@ -81,8 +80,8 @@ HOME), which ended SIGNOFF OPEN with every open item in `signoff/pending`, in 41
 | function | the same at every corner | 1.0 dB | 0.078 dB | 0.089 dB | 0.120 dB | CI |
 | step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.81 % | 0.58 % | CI |
 | step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.40 % | 0.30 % | 0.72 % | CI |
-| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.47 % | 0.41 % | 0.51 % | CI (b92c079) |
-| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.11 step | 0.17 step | 0.31 step | CI (b92c079) |
+| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.47 % | 0.41 % | 0.51 % | CI |
+| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.11 step | 0.17 step | 0.31 step | CI |
 | settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.327 us | 0.195 us | CI |
 | settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.304 us | 0.397 us | 0.234 us | CI |
 | memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.9 dB | CI |
@@ -97,9 +96,13 @@ HOME), which ended SIGNOFF OPEN with every open item in `signoff/pending`, in 41
 | supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.468 mA | 0.414 mA | 0.538 mA | CI |
 | powerup (own) | reset and clamp taps safe with the 1.2 V supply late, then failed (1 us and 1 ms ramps) | 2.7 V | 3.3 V | 3.0 V | 3.6 V | CI |
 | logic_reset | output bits unknown at a clock edge with reset released, after reset at power-up, in calibration and in normal operation (Icarus) | 0 | 0 | | | CI |
+| logic_failures | failed checks of the search testbench's 39 cases around the model (Icarus) | 0 | 0 | | | CI |
+| flow_violations | routing DRC, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | CI |
+| flow_slack_slow | worst setup or hold slack at the slow corner, 5% derate | 0 ns | 0.306 ns (hold) | | | CI |
+| flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | 0 ns | 0.101 ns (hold) | | | CI |
 
 The planted fault that exchanges the trim bus's references turned `cal_offset` from met to
-failed at every corner (19.9, 16.3 and 25.0 mV at tt, slow and fast, against 0.38, 0.68 and 0.33 mV): every DAC then adds to the residual, and the search ends at the largest code.
+failed at every corner (19.4, 15.9 and 24.2 mV at tt, slow and fast, against 0.38, 0.67 and 0.32 mV): every DAC then adds to the residual, and the search ends at the largest code.
 
 Each channel at each corner, all from CI: INT1's charge a frame in normal operation at zero trim
 and no signal, from the transistors (`step`) and from the model's block runs, beside the
@@ -121,7 +124,7 @@ before and after calibration with the code that the search chose. A step is 1 mV
 | C | fast | -1.55 | -1.58 | -1.53 | -1.58 | -0.08 | 17 (+1.5) | -0.03 |
 | D | fast | -0.69 | -0.70 | -0.69 | -0.70 | -0.20 | 16 (+0.5) | +0.01 |
 
-The per-channel table is from CI on b92c079. The model reads channel A's normal-mode charge 0.31
+The per-channel table is from CI on bb21f7b. The model reads channel A's normal-mode charge 0.31
 step above the transistors' at the fast corner, within `charge_agreement`'s 0.5 step: its C3 share
 now comes from the flip deck, and its residual run still reads 3 to 4% more charge than the step
 runs (`doc/notes/c3-top-plate.md`).
@@ -200,18 +203,18 @@ skip path. Each channel's code must be the search code that leaves the least res
 neighbour where the residual lies within 4 sigma of the decision noise of their boundary, and
 `cal_done` must rise 384.03 us after reset release (16.03 us on the skip path). The planted fault
 `tests/faults/half_unit_with_sign.patch` sets the half unit with the sign, and turned `failures`
-from 0 to 42 in 22 of the 39 cases (bench run by hand on a patched copy).
+from 0 to 42 (22 of the 39 cases) in CI on bb21f7b.
 
 The `flow` bench (`flow/run.py`) runs the kit's stock OpenROAD flow with the slow and fast corners,
 a 62.5 ns clock and a 5% derate, then times the routed block at each corner alone.
 
-| Figure (`signoff sim ... flow`, work tree of 751570f) | Slow | Fast |
+| Figure (`flow` bench, CI on bb21f7b) | Slow | Fast |
 |---|---|---|
 | Setup slack | 18.27 ns | 19.76 ns |
 | Hold slack | 0.31 ns | 0.10 ns |
 | Routing and electrical violations | 0 | 0 |
 
-The routed block holds 493 cells in a core of 109 x 106 um (`doc/logic_layout.png`). Load codes
+The routed block holds 493 cells (and 1030 fill cells) in a core of 109.44 x 105.84 um (`doc/logic_layout.png`). Load codes
 through `trim_load` only together with `cal_skip`: the search starts from whatever the registers
 hold. No KLayout DRC or LVS has been run on the routed logic.
 
@@ -259,9 +262,12 @@ lower it are in `doc/notes/simulation-cost.md`.
 
 A run of the `model` bench took 318 to 337 s of CPU in CI, against a target of 2 minutes. Its two
 residual runs (the whole circuit for 15.6 us and the INT1 half for 14.7 us) took 284 s of CPU
-together at tt on a development run, and the block decks and the co-simulation the rest. In the CI run on e566621 the
-blume configuration took 4150 s on 8 cores, `.ci/run` about 72 minutes, and `times` gave 502
-CPU minutes for all of `.ci/run` (386 on 1fcae49, before the model). The budget of 240 CPU
+together at tt on a development run, and the block decks and the co-simulation the rest. In the CI run on bb21f7b the
+blume configuration took 5337 s on 8 cores, `.ci/run` 90 minutes, and `times` gave 614 CPU
+minutes for all of `.ci/run` (611.6 user, 2.4 system). Its ngspice runs took the same Newton
+iterations as on b92c079 (482 CPU minutes, 4158 s), about 25% more time each (the step run at
+tt 1704 s against 1393 s), so the machine was slower that day; the logic bench and the flow add
+about 4 minutes of CPU. The budget of 240 CPU
 minutes and the 30 minutes that the specification aims at are missed, and `ci-cpu-budget` in
 `signoff/pending` says so.
 
