@@ -266,8 +266,8 @@ together at tt on a development run, and the block decks and the co-simulation t
 blume configuration took 5337 s on 8 cores, `.ci/run` 90 minutes, and `times` gave 614 CPU
 minutes for all of `.ci/run` (611.6 user, 2.4 system). Its ngspice runs took the same Newton
 iterations as on b92c079 (482 CPU minutes, 4158 s), about 25% more time each (the step run at
-tt 1704 s against 1393 s), so the machine was slower that day; the logic bench and the flow add
-about 4 minutes of CPU. The budget of 240 CPU
+tt 1704 s against 1393 s), so the machine was slower that day; the logic bench (43 s of CPU in
+Icarus) and the flow (217 s on 2 cores) add under 10 minutes. The budget of 240 CPU
 minutes and the 30 minutes that the specification aims at are missed, and `ci-cpu-budget` in
 `signoff/pending` says so.
 
