@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """One calibration pass on transistors, read in both polarities"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -44,6 +45,33 @@ def logic_plusargs(first, second=None, switch_frame=None):
     if second is not None:
         args += ["+trim2=" + wc.trim_word(second), f"+second_after={switch_frame * FRAME_CYCLES - 8}"]
     return args
+
+
+def mismatch_sample(env):
+    """True when the run's own model header loads the kit's mismatch sections."""
+    header = Path(env["SIGNOFF_HEADER"])
+    sections = [line.split()[-1] for line in header.read_text().splitlines() if line.lower().startswith(".lib ")]
+    if not sections:
+        raise wc.BenchError(f"{header} loads no model section")
+    return any(section.endswith("_mismatch") for section in sections)
+
+
+def pass_signs(env):
+    """Sign to leave on each channel in each pass run.
+
+    A corner reads both signs on every channel in two runs. A mismatch sample reads one run with
+    A and C left positive and B and D negative, swapped from one seed to the next, so that the
+    samples together still read both signs on every channel.
+    """
+    both = {"pos": {c: 1 for c in wc.CHANNELS}, "neg": {c: -1 for c in wc.CHANNELS}}
+    if not mismatch_sample(env):
+        return both
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise wc.BenchError(f"a mismatch sample needs a numeric SIGNOFF_SEED, not {seed!r}")
+    first = 1 if int(seed) % 2 else -1
+    signs = {c: first * (1 if index % 2 == 0 else -1) for index, c in enumerate(wc.CHANNELS)}
+    return {"split": signs}
 
 
 def code_for(trim):
@@ -106,16 +134,18 @@ def main():
               f"step after auto-zero {az_step * 1e6:+.1f} uV", flush=True)
         print(f"residual_{c}_steps = {residual[c]:.4f}")
 
-    # Leave about 0.75 step of each sign, the two polarities in parallel runs
-    trims = {sign: {c: cal_read.trim_for(residual[c], sign) for c in wc.CHANNELS} for sign in (1, -1)}
-    paths = {}
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        codes = [code_for(trims[sign][c]) for c in wc.CHANNELS]
-        paths[sign] = write_deck(env, f"pass_{tag}", logic_plusargs(codes), PASS_FRAMES, dut)
-    attempts = max(attempts, wc.run_ngspice_parallel(list(paths.values())))
+    # Leave about 0.75 step of each sign on every channel, the two polarities in parallel runs
+    passes = pass_signs(env)
+    trims = {tag: {c: cal_read.trim_for(residual[c], signs[c]) for c in wc.CHANNELS}
+             for tag, signs in passes.items()}
+    paths = []
+    for tag in passes:
+        codes = [code_for(trims[tag][c]) for c in wc.CHANNELS]
+        paths.append(write_deck(env, f"pass_{tag}", logic_plusargs(codes), PASS_FRAMES, dut))
+    attempts = max(attempts, wc.run_ngspice_parallel(paths))
 
     right, failures, worst_step = 0, [], 0.0
-    for sign, tag in ((1, "pos"), (-1, "neg")):
+    for tag, signs in passes.items():
         time, waves, v1 = read_v1(folder, f"pass_{tag}", PASS_FRAMES, vdd)
         latch_ends = demux.falling_edges(time, waves["latch"], vdd / 2)
         if latch_ends.size != 4:
@@ -131,19 +161,20 @@ def main():
             az_step = cal_read.one_time_step(series, 0, steady)
             decision_step = cal_read.one_time_step(series, cal_read.FRAMES_PER_READ, steady)
             worst_step = max(worst_step, abs(az_step), abs(decision_step))
-            print(f"channel {c}, pass {tag}: trim {trims[sign][c]:+.1f}, predicted {residual[c] + trims[sign][c]:+.2f} "
+            print(f"channel {c}, pass {tag}: trim {trims[tag][c]:+.1f}, predicted {residual[c] + trims[tag][c]:+.2f} "
                   f"steps, measured {left:+.2f} steps, read {'up' if answers[index] else 'down'}, "
                   f"{'right' if ok else 'WRONG'}; one-time steps {az_step * 1e6:+.1f} uV after the auto-zero, "
                   f"{decision_step * 1e6:+.1f} uV after the decision", flush=True)
             print(f"left_{c}_{tag}_steps = {left:.4f}")
             try:
-                cal_read.check_left(left, sign)
+                cal_read.check_left(left, signs[c])
             except cal_read.ReadError as error:
                 failures.append(f"channel {c}, pass {tag}: {error}")
 
     print(f"decisions_right = {right}")
     print(f"one_time_step_uv = {worst_step * 1e6:.2f}")
-    print(f"signs_right = {1 if right == 8 else 0}")
+    print(f"decisions_read = {4 * len(passes)}")
+    print(f"signs_right = {1 if right == 4 * len(passes) else 0}")
     print(f"attempts = {attempts}")
     if failures:
         raise cal_read.ReadError("; ".join(failures))

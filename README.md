@@ -88,7 +88,7 @@ margin, view and run folder, generated from the same run.
 | memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.9 dB | CI |
 | core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.330 us | 0.430 us | 0.252 us | CI (integrator) |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8) | 1 (8 of 8) | CI |
-| cal_sign_mismatch | the same, 5 samples at tt | 1 | 1 in every sample | | | CI |
+| cal_sign_mismatch | the same, 5 samples at tt, one pass each with both signs | 1 | 1 in every sample | | | CI |
 | comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
 | comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | CI |
 | stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
@@ -235,8 +235,10 @@ normal-mode charge of each channel with the transistors' (`charge_gap_steps`).
 
 The `cal_pass` bench runs on the INT1 half. A ramp of two frames with no trim and two with +8
 steps reads each channel's residual and the DAC's own step from V1's steady slope, leaving out
-the frame after the auto-zero frame. Two parallel runs then leave about +0.75 and -0.75 step on
-every channel; each read is judged against V1's own change from the auto-zero instant to the
+the frame after the auto-zero frame. At a corner, two parallel runs then leave about +0.75 and
+-0.75 step on every channel. A mismatch sample runs one pass that leaves +0.75 step on A and C and
+-0.75 on B and D, swapped from one seed to the next, so the five samples read both signs on every
+channel. Each read is judged against V1's own change from the auto-zero instant to the
 decision, and a read whose left residual is outside 0.25 to 1.25 steps fails the bench. Every
 whole-circuit bench runs at `reltol=1e-3` (see `doc/notes/cal-pass-accuracy.md`) with ngspice's
 own charge tolerance (`doc/notes/charge-tolerance.md`).
