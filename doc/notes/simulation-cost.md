@@ -66,3 +66,15 @@ saved 0.4%. Six of the 32 clock periods of a slot hold nearly all points, most o
 of a logic edge and within 5 ns of the late taps' edge; the levers left are fewer devices
 switching at an edge and fewer edge instants, both changes of the architecture. The budget of 240 CPU
 minutes and the 40 minutes on 8 cores are missed, and `ci-cpu-budget` in `signoff/pending` says so.
+
+## One pass a mismatch sample
+
+The `cal_pass` bench read both polarities on every channel in each of its five mismatch samples,
+two pass runs of 96 us a sample. A mismatch sample now runs one pass that leaves +0.75 step on A
+and C and -0.75 step on B and D, swapped from one seed to the next, while the three corners keep
+both passes. The samples together still read both signs on every channel. `signoff sim -j 3
+signoff/blume.toml cal_pass --corner tt --samples 2` on the work tree of a1ad629 read 8 of 8 at tt
+and 4 of 4 in each sample, every left residual within 0.02 step of its prediction (0.58 to 0.93
+step). A pass takes about 215 000 Newton iterations (845 to 860 s of analysis with three runs on the
+machine), so CI drops five of its 24 whole-circuit pass and step runs, about 1.07 million of its
+7.5 million iterations.
