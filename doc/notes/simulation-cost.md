@@ -76,5 +76,5 @@ both passes. The samples together still read both signs on every channel. `signo
 signoff/blume.toml cal_pass --corner tt --samples 2` on the work tree of a1ad629 read 8 of 8 at tt
 and 4 of 4 in each sample, every left residual within 0.02 step of its prediction (0.58 to 0.93
 step). A pass takes about 215 000 Newton iterations (845 to 860 s of analysis with three runs on the
-machine), so CI drops five of its 24 whole-circuit pass and step runs, about 1.07 million of its
-7.5 million iterations.
+machine), so CI drops five of its 24 whole-circuit pass and step runs, about 1.07 million of the 7.76
+million iterations that the benches' runs took in CI on bb21f7b (14%).
