@@ -67,6 +67,11 @@ crossings: layout
 whole_pass: rtl layout
 	signoff sim -j 2 --out build/whole_pass benches/whole_pass.toml cal_pass
 
+# The calibration residual at 3.0 and 3.6 V with each switch group held in turn, once, outside CI
+.PHONY: supply_split
+supply_split: rtl layout
+	signoff sim --out build/supply_split benches/supply_split.toml supply_charge
+
 # Draw the integrator core, its LVS netlist, and its extraction with each transistor's fingers
 # merged, which the whole-circuit benches simulate
 layout: build/layout/integrator.gds build/layout/integrator_lvs.sp build/layout/integrator_merged.spice

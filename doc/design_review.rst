@@ -307,14 +307,16 @@ order.
      - At ff, 3.0 V and 85 C the comparator's offset referred to V1 is 99 uV against the plan's
        30 uV, and CI's corners do not hold that point.
      - medium
-     - Not taken up here. The model carries the comparator's offset and noise from its own
-       block simulation at each corner and sample.
-     - a later change: the comparator at that crossing and the model run there once
+     - The reset legs return to VAG itself instead of the VAG twin, whose gated path also
+       drives the n-side held plates; the offset there reads -1.0 uV
+       (``doc/notes/comparator-hot.md``). The model run at the crossings is still to do.
+     - row ``comparator_offset_hot_low`` in CI
    * - 28
      - CI costs 385 CPU minutes and 55 minutes on 8 cores against the aim of 30 minutes, before
        the model, the logic bench and the flow.
      - high
-     - Not taken up here; the model adds its block runs, and the cost stands in
+     - A mismatch sample of ``cal_pass`` runs one pass with the signs split between the
+       channel pairs (``doc/notes/simulation-cost.md``); the cost stands in
        ``signoff/pending`` (``ci-cpu-budget``).
      - a later change, with CI's CPU minutes from ``times`` in the README
    * - 29
@@ -337,5 +339,7 @@ order.
      - Channel A's calibration-mode residual moves by about 22 mV at the output for each volt
        of supply, so a part calibrated at one supply leaves 2 mV after about 90 mV.
      - medium
-     - Not taken up here.
-     - a later change: the switch group behind it and a short bench of the sensitivity
+     - Split by switch group (``doc/notes/supply-offset.md``): the channel switches and the
+       clamp nearly cancel, and C3's and the DAC's X1 switches carry -14.4 mV/V. A dummy that
+       reads 2.70 mV/V moved channel A's centre past its row, so it is not taken in yet.
+     - row ``supply_offset`` of the ``supply_charge`` bench, pending while missed
