@@ -97,7 +97,7 @@ xreset  xn q  qb vdd vss comparator_nand
 xbuffer qb out vdd vss comparator_inverter
 .ends comparator_latch
 
-.subckt comparator v1 vag vag_clamp sel_a sel_b sel_c sel_d rd_a rd_b rd_c rd_d prst latch out vdd vss vbn vbp vbcn vbcp
+.subckt comparator v1 vag sel_a sel_b sel_c sel_d rd_a rd_b rd_c rd_d prst latch out vdd vss vbn vbp vbcn vbcp
 * Hold one capacitor pair per channel
 xchannel_a v1 vag inp inn sel_a rd_a vdd vss comparator_channel
 xchannel_b v1 vag inp inn sel_b rd_b vdd vss comparator_channel
@@ -107,15 +107,12 @@ xchannel_d v1 vag inp inn sel_d rd_d vdd vss comparator_channel
 * Short and reset the preamplifier inputs
 * The common-mode legs open first while the short still joins both sides, so their
 * charge lands as common mode. The short then opens and splits its own charge evenly.
-* Every leg returns to vag_clamp rather than to the VAG twin. The twin also drives the n-side
-* bottom plates through the sense gates, and the legs' charge on it reached the held plates
-* while the short was still closed (99 uV of offset at ff, 3.0 V).
 xprst_inv  prst       prstb      vdd vss comparator_inverter
 xlate_inv  prst       prstb_late vdd vss comparator_slow_inverter
 xlate_buf  prstb_late prst_late  vdd vss comparator_inverter
 xshort_1 inp inn prst_late prstb_late vdd vss comparator_tgate
-xcm_1p   inp vag_clamp prst prstb vdd vss comparator_tgate_small
-xcm_1n   inn vag_clamp prst prstb vdd vss comparator_tgate_small
+xcm_1p   inp vag prst prstb vdd vss comparator_tgate_small
+xcm_1n   inn vag prst prstb vdd vss comparator_tgate_small
 c_inp inp vss 5f                                                 $ wire load
 c_inn inn vss 5f                                                 $ wire load
 
@@ -130,8 +127,8 @@ xstore_2n i2n o1n cap_cmim w=18u l=18u           $ matches xstore_2p
 c_store_2p o1p vss 5f                            $ 1% bottom plate
 c_store_2n o1n vss 5f                            $ 1% bottom plate
 xshort_2 i2p i2n prst_late prstb_late vdd vss comparator_tgate
-xcm_2p   i2p vag_clamp prst prstb vdd vss comparator_tgate_small
-xcm_2n   i2n vag_clamp prst prstb vdd vss comparator_tgate_small
+xcm_2p   i2p vag prst prstb vdd vss comparator_tgate_small
+xcm_2n   i2n vag prst prstb vdd vss comparator_tgate_small
 
 * Amplify by 31 dB
 xstage_2 i2p i2n o2p o2n vbn vdd vss comparator_stage units=2 w_in=10u l_load=780u  $ small pair, its noise is divided by the first gain
@@ -142,8 +139,8 @@ xstore_3n ln o2n cap_cmim w=12u l=12u            $ matches xstore_3p
 c_store_3p o2p vss 2f                            $ 1% bottom plate
 c_store_3n o2n vss 2f                            $ 1% bottom plate
 xshort_3 lp ln prst_late prstb_late vdd vss comparator_tgate
-xcm_3p   lp vag_clamp prst prstb vdd vss comparator_tgate_small
-xcm_3n   ln vag_clamp prst prstb vdd vss comparator_tgate_small
+xcm_3p   lp vag prst prstb vdd vss comparator_tgate_small
+xcm_3n   ln vag prst prstb vdd vss comparator_tgate_small
 
 * Decide
 xlatch lp ln latch out vdd vss comparator_latch

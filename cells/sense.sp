@@ -21,7 +21,6 @@ xsel_inv_b sel_nb sel_gb vdd vss comparator_inverter
 xsel_inv_c sel_nc sel_gc vdd vss comparator_inverter
 xsel_inv_d sel_nd sel_gd vdd vss comparator_inverter
 
-* Clamp the preamplifier nodes to VAG itself, off the twin's gated path
-xcmp v1c agc vag sel_ga sel_gb sel_gc sel_gd rd_a rd_b rd_c rd_d prst latch cmph vdd vss vbn vbp vbcn vbcp comparator
+xcmp v1c agc sel_ga sel_gb sel_gc sel_gd rd_a rd_b rd_c rd_d prst latch cmph vdd vss vbn vbp vbcn vbcp comparator
 xld cmph cmp vddd vdd vss level_down
 .ends sense

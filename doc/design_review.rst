@@ -307,10 +307,10 @@ order.
      - At ff, 3.0 V and 85 C the comparator's offset referred to V1 is 99 uV against the plan's
        30 uV, and CI's corners do not hold that point.
      - medium
-     - The reset legs return to VAG itself instead of the VAG twin, whose gated path also
-       drives the n-side held plates; the offset there reads -1.0 uV
-       (``doc/notes/comparator-hot.md``). The model run at the crossings is still to do.
-     - row ``comparator_offset_hot_low`` in CI
+     - Cause found (``doc/notes/comparator-hot.md``): the reset legs return to the VAG twin,
+       whose gated path also drives the n-side held plates. Returning them to VAG read -1.0 uV
+       but stopped one model run in CI, so it is not taken in yet.
+     - row ``comparator_offset_hot_low`` in CI, pending while missed
    * - 28
      - CI costs 385 CPU minutes and 55 minutes on 8 cores against the aim of 30 minutes, before
        the model, the logic bench and the flow.

@@ -91,8 +91,8 @@ margin, view and run folder, generated from the same run.
 | cal_sign_mismatch | the same, 5 samples at tt, one pass each with both signs | 1 | 1 in every sample | | | CI |
 | comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
 | comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | CI |
-| comparator_offset_hot_low (own) | offset referred to V1 at ff, 3.0 V, 85 C, logic supply 1.08 V | +/-30 uV | | | -0.96 uV | `signoff sim` (`build/cmp_hot/rows`) |
-| supply_offset (own) | channel A's calibration residual against the supply, 3.0 to 3.6 V at ff, 85 C (INT1 half) | 5 mV/V | | | 21.66 mV/V, missed | `signoff sim` (`build/supply_kept`) |
+| comparator_offset_hot_low (own) | offset referred to V1 at ff, 3.0 V, 85 C, logic supply 1.08 V | +/-30 uV | | | 99.2 uV, missed | `make crossings` |
+| supply_offset (own) | channel A's calibration residual against the supply, 3.0 to 3.6 V at ff, 85 C (INT1 half) | 5 mV/V | | | 21.66 mV/V, missed | CI (a86e8a5) |
 | stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
 | startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | CI |
 | supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.468 mA | 0.414 mA | 0.538 mA | CI |
@@ -138,8 +138,9 @@ trim range of +/-15.5 steps, the largest 8.3 mV on channel A at the fast corner.
 The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
 met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
 
-The comparator's offset at ff, 3.0 V and 85 C was 99 uV until its reset legs were returned to VAG
-instead of the VAG twin, and the row `comparator_offset_hot_low` now holds it within 30 uV in CI
+The comparator's offset at ff, 3.0 V and 85 C is 99 uV. Returning its reset legs to VAG instead
+of the VAG twin brought it to -0.96 uV in CI on a86e8a5, but stopped one model run there, so the
+change was taken out and the row `comparator_offset_hot_low` is pending
 (`doc/notes/comparator-hot.md`). The calibration residual moves with the supply: at the fast
 corner channel A reads +5.16 steps at 3.0 V and -7.84 at 3.6 V, 21.66 mV of output offset per
 volt, so a part calibrated at one supply keeps that change when the supply moves afterwards

@@ -41,3 +41,13 @@ All runs are under `build/cmp_hot/`. The supply current of the block (`iq_ua`, a
 ## Row
 
 The row `comparator_offset_hot_low` in `signoff/blume.toml` runs the comparator bench at the fast corner with both supplies at their lowest (`at = {vdd = 3.0, vddd = 1.08}`), which gives exactly the `ff_hot_low` deck, and holds the offset referred to V1 between -30 and 30 uV. It read -0.96 uV in `build/cmp_hot/rows`. It adds one run of the bench, about one CPU minute, to CI.
+
+## Failure in CI, and the change taken out
+
+CI on a clean clone of a86e8a5 met `comparator_offset_hot_low` (-0.96 uV) and every comparator
+row, but the model bench's calibration-mode residual run of the INT1 half at tt sample 2 stopped
+twice with "timestep too small" at node `vag` (5.45 us into the run), so `cal_offset_mismatch`
+and `cal_time_mismatch` gave no value there. The legs' charge now lands on VAG itself, which the
+run could not follow in that sample. The change was taken out of the cells again, so the comparator
+is as it was before (99 uV at ff, 3.0 V, 85 C), and the row stays in `signoff/pending` until the
+legs return to VAG without that stop (for example through their own small resistor to VAG).
