@@ -51,3 +51,8 @@ and `cal_time_mismatch` gave no value there. The legs' charge now lands on VAG i
 run could not follow in that sample. The change was taken out of the cells again, so the comparator
 is as it was before (99 uV at ff, 3.0 V, 85 C), and the row stays in `signoff/pending` until the
 legs return to VAG without that stop (for example through their own small resistor to VAG).
+
+The same CI run shows that the change reached beyond the comparator: against CI on bb21f7b,
+`function_typ` at tt read 0.139 dB (was 0.078), `step_bandwidth` at tt 0.92 % (was 0.40 %),
+`cal_offset` at fast 0.79 mV (was 0.32 mV) and `charge_agreement` at fast 0.39 step (was 0.31),
+all still met; every other row moved by less than 0.01 in its unit.
