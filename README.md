@@ -282,7 +282,11 @@ blume configuration took 5337 s on 8 cores, `.ci/run` 90 minutes, and `times` ga
 minutes for all of `.ci/run` (611.6 user, 2.4 system). Its ngspice runs took the same Newton
 iterations as on b92c079 (482 CPU minutes, 4158 s), about 25% more time each (the step run at
 tt 1704 s against 1393 s), so the machine was slower that day; the logic bench (43 s of CPU in
-Icarus) and the flow (217 s on 2 cores) add under 10 minutes. The budget of 240 CPU
+Icarus) and the flow (217 s on 2 cores) add under 10 minutes. In CI on a86e8a5, with
+one pass a mismatch sample of `cal_pass` and the `supply_charge` bench added, the ngspice runs took
+6.72 million Newton iterations against 7.76 million, the blume configuration 4563 s, `.ci/run` 78
+minutes and `times` 521 CPU minutes; that run failed on one model sample with a comparator change
+since taken out (`doc/notes/comparator-hot.md`). The budget of 240 CPU
 minutes and the 30 minutes that the specification aims at are missed, and `ci-cpu-budget` in
 `signoff/pending` says so.
 
