@@ -63,17 +63,6 @@ def header_at(text, vdd):
     return pattern.sub(f".param vdd={vdd:g}", text)
 
 
-def logical_lines(text):
-    """SPICE lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def held_net(port):
     """Name of the held copy of a control net, and the instances that make it."""
     if port == "vdd":
@@ -105,7 +94,7 @@ def held_net(port):
 
 def held_cell(text, groups):
     """blume_int1 with the named groups' controls made on a supply held at HELD_V."""
-    lines = logical_lines(text)
+    lines = blocks.logical_lines(text)
     makers, seen = [], set()
     for group in groups:
         for instance, ports in GROUPS[group].items():

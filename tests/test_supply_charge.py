@@ -16,7 +16,7 @@ CELL = (ROOT / "cells" / "blume_int1.sp").read_text()
 
 
 def instance_line(text, name):
-    return next(line for line in sc.logical_lines(text) if line.split()[:1] == [name])
+    return next(line for line in sc.blocks.logical_lines(text) if line.split()[:1] == [name])
 
 
 def test_header_supply_is_replaced_once():
@@ -65,7 +65,7 @@ def test_sense_group_holds_the_comparator_supply_and_its_reset():
 
 def test_every_group_makes_each_control_once():
     held = sc.held_cell(CELL, list(sc.GROUPS))
-    names = [line.split()[0] for line in sc.logical_lines(held) if line.startswith("xheld_")]
+    names = [line.split()[0] for line in sc.blocks.logical_lines(held) if line.startswith("xheld_")]
     assert len(names) == len(set(names))
     assert held.count(".ends") == 1
 
