@@ -5,7 +5,7 @@ CONFIG := signoff/blume.toml
 STEP_OUT := build/step
 STEP_RUN := $(STEP_OUT)/spec/step/tt
 
-.PHONY: all deps rtl step model test signoff gmid comparator crossings whole_pass layout layout_png flow logic_png clean
+.PHONY: all deps rtl step model test signoff gmid comparator crossings whole_pass layout coupling layout_png flow logic_png clean
 
 all: deps step
 
@@ -72,13 +72,22 @@ whole_pass: rtl layout
 supply_split: rtl layout
 	signoff sim --out build/supply_split benches/supply_split.toml supply_charge
 
-# Draw the integrator core, its LVS netlist, and its extraction with each transistor's fingers
-# merged, which the whole-circuit benches simulate
-layout: build/layout/integrator.gds build/layout/integrator_lvs.sp build/layout/integrator_merged.spice
+# Draw the integrator core, its LVS netlist, its extraction with each transistor's fingers
+# merged, which the whole-circuit benches simulate, and the coupling between its channels
+layout: build/layout/integrator.gds build/layout/integrator_lvs.sp build/layout/integrator_merged.spice \
+	build/layout/integrator_coupling.json
 
 build/layout/integrator_merged.spice: build/layout/integrator.gds build/layout/integrator_lvs.sp layout/merge_fingers.py
 	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice $@
+
+# Plate coupling between the channels: Magic at a halo as wide as the capacitor pitch, and a field
+# solve across the shields with the kit's layer heights
+coupling: build/layout/integrator_coupling.json
+
+build/layout/integrator_coupling.json: build/layout/integrator.gds layout/measure_coupling.py layout/coupling.py \
+		model/coupling_floor.py
+	$(PYTHON) layout/measure_coupling.py $< $@
 
 build/layout/integrator.gds: layout/integrator.py layout/pcell.py
 	mkdir -p build/layout

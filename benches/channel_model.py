@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import wholechip as wc
 from model import assemble, blocks, comparator_block, cosim, flip_block, residual, settling_block, spectrum
-from model.channel import CHANNELS, FRAME_S, Blume, Params, noise_density, settled_offsets
+from model.channel import CHANNELS, FRAME_S, Blume, Params, density_parts, noise_density, settled_offsets
 
 FS = 1 / FRAME_S
 CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}
@@ -27,6 +27,19 @@ SEED_BASE = 20261224
 WARM_FRAMES = 1250
 RECORD_FRAMES = 1000
 AMPLITUDE_V = 1.0
+# THD is judged at 2 Vpp at the output, peak to peak
+OUTPUT_VPP = 2.0
+LEVEL_TOLERANCE = 0.01
+NOISE_LABELS = {
+    "ktc1": ("INT1", "kT/C of C3 and the DAC, sampled and transferred"),
+    "ota1": ("INT1", "OTA1 and its switches across CI, integrating"),
+    "clamp1": ("INT1", "OTA1's clamp sample on X1's parasitics"),
+    "ktc2": ("INT2", "kT/C of C1, C2 and C4"),
+    "ota2": ("INT2", "OTA2 and its switches across CI, integrating"),
+    "clamp2": ("INT2", "OTA2's clamp sample on X2's island"),
+    "x1": ("INT2", "X1's noise that C2 samples with V1"),
+    "x1_ci1": ("both", "X1's noise against what CI1 keeps, correlated"),
+}
 
 
 def subfolder(folder, name):
@@ -50,20 +63,45 @@ def crosstalk(params, codes):
         2 * abs(spectrum.tone(record["a"], FS, 1000.0, expected=RECORD_FRAMES))
 
 
-def distortion(params, codes):
-    """THD of each channel at its centre with 2 Vpp at the output."""
+def scaled_record(params, codes, c, frequency, output_vpp):
+    """Channel c's output record with its input scaled until the output spans output_vpp."""
     frames = WARM_FRAMES + RECORD_FRAMES
-    result = {}
-    for c, centre in CENTRES.items():
-        # Scale the input for 1 V of output amplitude from a first run
-        amplitude = AMPLITUDE_V
-        for _ in range(2):
-            outputs = Blume(params).run(tone_inputs({c: (amplitude, centre)}, frames), codes, frames)
-            record = outputs[c][WARM_FRAMES:]
-            reached = 2 * abs(spectrum.tone(record - np.mean(record), FS, centre, expected=RECORD_FRAMES))
-            amplitude *= AMPLITUDE_V / reached
-        result[c] = spectrum.thd_db(record - np.mean(record), FS, centre, expected=RECORD_FRAMES)
-    return result
+    amplitude = output_vpp / 2
+    for _ in range(3):
+        outputs = Blume(params).run(tone_inputs({c: (amplitude, frequency)}, frames), codes, frames)
+        record = outputs[c][WARM_FRAMES:] - np.mean(outputs[c][WARM_FRAMES:])
+        # The tone's amplitude is its peak, so twice it is the span
+        reached = 2 * abs(spectrum.tone(record, FS, frequency, expected=RECORD_FRAMES))
+        if abs(reached / output_vpp - 1) < LEVEL_TOLERANCE:
+            return record
+        amplitude *= output_vpp / reached
+    raise ValueError(f"channel {c}: the output reached {reached:.4f} Vpp, not {output_vpp:g}")
+
+
+def distortion(params, codes, output_vpp=OUTPUT_VPP):
+    """THD of each channel at its centre with output_vpp, peak to peak, at the output."""
+    return {c: spectrum.thd_db(scaled_record(params, codes, c, centre, output_vpp), FS, centre,
+                               expected=RECORD_FRAMES)
+            for c, centre in CENTRES.items()}
+
+
+def print_noise(params, c, frequency):
+    """Each noise term a frame on CI and the density that it leaves at a frequency."""
+    parts = density_parts(params, c, frequency)
+    total = math.sqrt(sum(parts.values()))
+    print(f"model: noise of channel {c.upper()} at {frequency:g} Hz, each term a frame on CI and its share of the "
+          f"squared density", flush=True)
+    terms = params.noise_terms[c]
+    for name, (integrator, label) in NOISE_LABELS.items():
+        if name == "x1_ci1":
+            variance = params.noise12[c]
+        else:
+            variance = terms[name]
+        share = parts[name]
+        print(f"  {integrator:4s} {label:50s} {variance * 1e12:9.1f} uV^2 {share * 1e12:+8.3f} (uV/rtHz)^2", flush=True)
+        print(f"noise_{name}_{c}_uv2 = {variance * 1e12:.3f}")
+    print(f"  total {total * 1e6:.3f} uV/rtHz", flush=True)
+    return total
 
 
 def calibrate(params, folder, seed):
@@ -97,10 +135,25 @@ def main():
           f"on channel A from the flip against {flip['k3'] - assemble.flip_shift(cells, fringe, flip):.5f} from the "
           f"capacitors",
           flush=True)
-    params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
-                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"]), fringe, charges, comparator, flip)
+    plates, unshielded = assemble.plate_coupling(env["SIGNOFF_NETLIST"])
+    params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling, plates, fringe, charges, comparator, flip)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
     model_params = Params.from_dict(params)
+    # Keep each term a frame on CI, and the .noise figures behind them, for checks outside CI
+    terms = {}
+    for c in CHANNELS:
+        terms[c] = {f"{name}_v2": value for name, value in params["noise_terms"][c].items()}
+        terms[c].update({f"noise_{name}": value for name, value in cells["noise_terms"][c].items()})
+        if "ota2" in params["noise_terms"][c]:
+            terms[c]["int2_ota_v2"] = params["noise_terms"][c]["ota2"]
+            terms[c]["int2_clamp_v2"] = params["noise_terms"][c]["clamp2"]
+    (folder / "noise_terms.json").write_text(json.dumps({
+        "temperature_c": float(env["SIGNOFF_TEMP"]), "island_f": cells["island_f"],
+        "clamp1_noise_v2": cells["clamp1_v2"], "ci1_f": cells["ci1"], "ci2_f": cells["ci2"], "terms": terms},
+        indent=1))
+    for c in CHANNELS:
+        print(f"model: INT1 noise a frame on channel {c.upper()}, drawn into V1 in calibration: "
+              f"{math.sqrt(params['noise1'][c]) * 1e6:.1f} uV rms", flush=True)
 
     # Calibrate with the search co-simulated, then read each channel in normal operation
     print("model: calibration co-simulated in Icarus", flush=True)
@@ -124,11 +177,19 @@ def main():
 
     # Judge the model's figures
     talk, level = crosstalk(model_params, codes)
+    # The same record with the shields' effect left out, a bound
+    bound = Params.from_dict({**params, "coupling": params["coupling"] * unshielded / plates})
+    talk_unshielded, _ = crosstalk(bound, codes)
+    print(f"model: crosstalk {talk:.2f} dB with {plates * 1e15:.3f} fF between the plates, "
+          f"{talk_unshielded:.2f} dB with the {unshielded * 1e15:.3f} fF of no shield", flush=True)
+    print(f"crosstalk_unshielded_db = {talk_unshielded:.2f}")
     thd = distortion(model_params, codes)
-    noise = noise_density(model_params, "d", CENTRES["d"])
-    print(f"model: channel A at {level:.2f} Vpp; THD {', '.join(f'{c} {v:.1f} dB' for c, v in thd.items())}; "
-          f"noise at channel D's centre {noise * 1e6:.2f} uV/rtHz, an estimate from .noise plus kT/C folding",
-          flush=True)
+    noise = print_noise(model_params, "d", CENTRES["d"])
+    if not math.isclose(noise, noise_density(model_params, "d", CENTRES["d"]), rel_tol=1e-9):
+        raise ValueError("the noise terms do not add up to the density")
+    print(f"model: channel A at {level:.2f} Vpp for crosstalk; THD at {OUTPUT_VPP:g} Vpp "
+          f"{', '.join(f'{c} {v:.1f} dB' for c, v in thd.items())}; noise at channel D's centre "
+          f"{noise * 1e6:.2f} uV/rtHz, CDS's two samples of each amplifier and kT/C folded", flush=True)
     print(f"offset_before_mv = {max(abs(v) for v in before.values()) * 1e3:.4f}")
     print(f"offset_after_mv = {max(abs(v) for v in after.values()) * 1e3:.4f}")
     print(f"cal_time_us = {result['cal_time_us']:.3f}")

@@ -70,7 +70,7 @@ def model_step(env, folder):
     flip = flip_block.simulate(env, subfolder("model_flip"), cells["operating_point"])
     charges = residual.simulate(env, subfolder("model_residual"), modes=("normal",))
     params = assemble.parameters(float(env["SIGNOFF_TEMP"]), cells, settling,
-                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"]),
+                                 assemble.plate_coupling(env["SIGNOFF_NETLIST"])[0],
                                  assemble.own_plates(env["SIGNOFF_NETLIST"]), charges, flip=flip)
     print(f"model: C3 {params['channels']['a']['k3']:.5f} of CI on channel A from the flip, "
           f"{flip['charge_square'] * 1e6:+.0f} uV a frame per V^2 of the held VO", flush=True)

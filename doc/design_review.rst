@@ -343,3 +343,67 @@ order.
        clamp nearly cancel, and C3's and the DAC's X1 switches carry -14.4 mV/V. A dummy that
        reads 2.70 mV/V moved channel A's centre past its row, so it is not taken in yet.
      - row ``supply_offset`` of the ``supply_charge`` bench, pending while missed
+
+Review of the model, the logic's flow and the datasheet
+-------------------------------------------------------
+
+The landings that built the channel model with the search co-simulated, the logic's testbench,
+its flow and the datasheet were read as a design review, with the model run at the fast corner
+in five mismatch samples and at ff, 3.0 V and 85 C outside the project, and ``.noise`` of the
+second amplifier in its clamp loop on CI's fast-corner deck. Rows 32 to 36 are its findings 25
+to 29 in the same order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - THD was judged at 1 Vpp: the tone's amplitude is its peak, so twice it is the span, and
+       the routine scaled that to 1 V. At a true 2 Vpp the worst channel reads about 6 dB
+       higher, the even-order term dominating.
+     - medium
+     - The model scales each channel's output to 2 Vpp peak to peak and checks the level it
+       reached.
+     - the model's ``thd`` row; ``tests/test_channel_model.py`` (a square term moves THD by
+       6 dB and a cubic term by 12 dB when the span doubles; the record spans 2 V)
+   * - 33
+     - The noise estimate left out OTA2's clamp sample on X2's island and X1's noise that C2
+       samples with V1, so the noise row was met for the wrong reason.
+     - high
+     - The model's noise deck takes both amplifiers' two CDS samples (integrating, and clamped
+       in unity gain with the island's capacitors and the pin), X1's noise on V1 with its
+       covariance against what CI1 keeps, and X's own island capacitance; the bench prints each
+       term a frame and its share of the density.
+     - the model's ``noise`` row with the complete estimate; ``tests/test_channel_model.py``
+       (terms add on their integrators, correlated charges add as one sequence)
+   * - 34
+     - The datasheet missed the rows ``supply_offset`` and ``comparator_offset_hot_low``, gave
+       the flow rows as worst at tt, and called the crosstalk coupling extracted where the run
+       used a floor.
+     - medium
+     - The datasheet is regenerated from the last green CI run, names each flow row's Liberty
+       corner and the coupling used, and states the offset's supply sensitivity.
+     - ``make datasheet`` on CI's run
+   * - 35
+     - The co-simulated decisions saw the comparator's noise but none on the ramp, so the
+       search's result near a code boundary was optimistic.
+     - medium
+     - In calibration the plant draws a seeded INT1 noise sample into V1 every frame, each
+       channel's from its own loading (kT/C of its C3 and DAC, OTA1 across its CI and OTA1's
+       clamp sample).
+     - the model's ``cal_offset`` rows and their mismatch samples
+   * - 36
+     - The coupling floor assumed the MIM 0.15 um above Metal5 under the shield's TopMetal1,
+       so the shield's factor of 1/28 rested on a plate height that the cap_cmim cell does not
+       have.
+     - medium
+     - ``make layout`` measures the plates' coupling in the drawn core (Magic at a 60 um halo,
+       whose fringe ends at the shield, and a field solve across the shield with the kit's
+       layer heights, ``doc/notes/coupling.md``). The model uses the larger and prints the
+       crosstalk with the shields left out beside it.
+     - the model's ``crosstalk`` row; ``tests/test_coupling.py``

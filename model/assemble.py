@@ -9,11 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import coupling
-from model import coupling_floor
 from model.channel import BOLTZMANN, CHANNELS
 
 # Binary units and the half unit of each trim DAC
 DAC_UNITS = 15.5
+# Noise terms a frame that each integrator's CI carries
+INT1_TERMS = ("ktc1", "ota1", "clamp1")
+INT2_TERMS = ("ktc2", "ota2", "clamp2", "x1")
 
 
 class AssembleError(ValueError):
@@ -48,14 +50,23 @@ def own_plates(netlist):
     return {c: found.get((f"x{c}", f"y{c}"), 0.0) for c in CHANNELS}
 
 
-def plate_coupling(netlist):
-    """The extracted coupling where the extractor sees one, else the geometry's floor."""
+def plate_coupling(netlist, figures=None):
+    """The larger of the coupling in the extracted netlist and the drawn core's measured figure.
+
+    figures is the path that make layout writes. Returns the coupling used and the unshielded
+    bound, both in F.
+    """
     extracted = extracted_coupling(netlist)
-    floor = coupling_floor.estimate()
-    used = "extracted" if extracted >= floor else "floor"
-    print(f"model: plate coupling {extracted * 1e15:.3f} fF extracted, {floor * 1e15:.3f} fF floor from the "
-          f"geometry, the {used} used", flush=True)
-    return max(extracted, floor)
+    try:
+        measured, label, unshielded = coupling.figures(*([figures] if figures else []))
+    except ValueError as error:
+        raise AssembleError(f"no plate coupling of the drawn core: {error}") from None
+    used = max(extracted, measured)
+    print(f"model: plate coupling {used * 1e15:.3f} fF used: {label}; {extracted * 1e15:.3f} fF in the "
+          f"simulated netlist; {unshielded * 1e15:.3f} fF with the shields left out", flush=True)
+    print(f"coupling_ff = {used * 1e15:.4f}")
+    print(f"coupling_unshielded_ff = {unshielded * 1e15:.4f}")
+    return used, unshielded
 
 
 def flip_shift(cells, fringe, flip):
@@ -82,7 +93,7 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
     integrators carry.
     """
     temperature = temperature_c + 273.15
-    channels, noise1, noise2 = {}, {}, {}
+    channels, noise1, noise2, noise12, terms = {}, {}, {}, {}, {}
     k3_shift = flip_shift(cells, fringe, flip)
     for c in CHANNELS:
         ci1, ci2 = cells["ci1"][c] + fringe[c], cells["ci2"][c] + fringe[c]
@@ -109,13 +120,32 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
             "charge_square": flip["charge_square"] if flip else 0.0,
         }
 
-        # Sum kT/C of the branches, sampled and transferred each frame, and the noise that the
-        # amplifier and the channel switches leave across CI as its switches open. The clamp's
-        # own sample reaches CI only through X's parasitic, a thirtieth of CI, and is left out.
+        # CDS samples each amplifier twice a frame, as its clamp opens and as its channel's
+        # switches open, so both white variances add on CI, beside kT/C of the branches. X1's noise
+        # rides on V1 when C2 samples it and is correlated with what CI1 keeps. INT2's terms are
+        # simulated for the noise row's channel only.
         kt = BOLTZMANN * temperature
-        noise1[c] = 2 * kt * (cells["c3"][c] + dac_total) / ci1 ** 2 + cells["ota_noise_int1_v2"]
-        noise2[c] = 2 * kt * (cells["c1"] + cells["c2"][c] + cells["c4"]) / ci2 ** 2 + cells["ota_noise_int2_v2"]
-        if not all(np.isfinite([k1, k2, k3, k4, noise1[c], noise2[c]])) or min(k1, k2, k3, k4) <= 0:
+        found = cells["noise_terms"][c]
+        parts = {
+            "ktc1": 2 * kt * (cells["c3"][c] + dac_total) / ci1 ** 2,
+            "ota1": found["int1_v2"],
+            "clamp1": (cells["island_f"] / ci1) ** 2 * cells["clamp1_v2"],
+        }
+        noise1[c] = sum(parts.values())
+        if "int2_v2" in found:
+            island2 = cells["c1"] + cells["c2"][c] + cells["c4"] + cells["island_f"]
+            parts.update({
+                "ktc2": 2 * kt * (cells["c1"] + cells["c2"][c] + cells["c4"]) / ci2 ** 2,
+                "ota2": found["int2_v2"],
+                "clamp2": (island2 / ci2) ** 2 * found["clamp2_v2"],
+                "x1": k2 ** 2 * found["x1_v2"],
+            })
+            noise2[c] = sum(parts[k] for k in INT2_TERMS)
+            noise12[c] = k2 * found["x1_ci1_v2"]
+            if not np.isfinite([noise2[c], noise12[c]]).all():
+                raise AssembleError(f"channel {c}: INT2 noise not finite")
+        terms[c] = parts
+        if not all(np.isfinite([k1, k2, k3, k4, noise1[c]])) or min(k1, k2, k3, k4) <= 0:
             raise AssembleError(f"channel {c}: coefficients or noise not positive and finite")
     ci_mean = float(np.mean([cells["ci1"][c] + fringe[c] for c in CHANNELS]))
     comparator = comparator or {}
@@ -128,5 +158,5 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
         "comparator_offset": comparator.get("offset_v", 0.0),
         "comparator_noise": comparator.get("noise_v", 0.0),
         "comparator_carry": comparator.get("carry", 0.0),
-        "noise1": noise1, "noise2": noise2,
+        "noise1": noise1, "noise2": noise2, "noise12": noise12, "noise_terms": terms,
     }

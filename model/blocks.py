@@ -32,7 +32,6 @@ SWEEP_STEP = 0.01
 # noise still above 10 kHz is 3 to 4% of that variance at tt.
 NOISE_FSTART = 1e4
 NOISE_FSTOP = 1e9
-DENSITY_FREQ = 1e6
 # A DC path for the noise loops that makes no noise. It must stay far below the 1e12 ohm shunt
 # that the corner's options put on every node, or the shunt moves the DC point.
 NOISE_DC_FEEDBACK_OHM = 1e9
@@ -65,9 +64,6 @@ DAC_TRTOL = 50
 DAC_RELTOL = 1e-4
 TRAN_STEP_NS = 10.0
 TRAN_MAX_NS = 50.0
-
-
-NOISE_FIGURES = ["int1_total", "int2_total", "ugb2", "ph2"]
 
 
 class BlockError(wholechip.BenchError):
@@ -262,22 +258,6 @@ def read_values(text, names, where="ngspice output"):
             raise BlockError(f"{where}: {name} is {value}")
         values[name] = value
     return values
-
-
-def read_table(path, columns):
-    """A wrdata file: one x column, then pairs of (x, value) for each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no data file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"garbled data file {path}: {error}") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 3:
-        raise BlockError(f"data file {path} has shape {data.shape}, expected {2 * columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"data file {path} holds values that are not finite")
-    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
 
 
 def check_log(text, returncode, where):
@@ -495,7 +475,8 @@ def ota_dc_deck(runner, vdd, netlist_text):
              "op", "print all",
              "rusage totiter", ".endc", ".end"]
     output = runner.run("ota_dc", "\n".join(lines) + "\n")
-    _, (u, e) = read_table(runner.folder / "ota_dc.txt", 2)
+    _, waves = wholechip.read_wrdata(runner.folder / "ota_dc.txt", ["out_u", "in_err"], rows=3)
+    u, e = waves["out_u"], waves["in_err"]
     return u, e, operating_point(output)
 
 
@@ -531,121 +512,203 @@ def operating_point(output):
 
 
 # ---------------------------------------------------------------------------------------------
-# OTA: noise in the integrating loops of channel D
+# Noise of both amplifiers in every phase that CDS samples
 
-def ota_noise_deck(runner, netlist_text, dac_cu_d, start):
+# Frequency at which the island's capacitance is read, far above the 1e9 H feedback's resonance
+ISLAND_FREQ = 1e6
+ISLAND_L = 1e9
+# The noise row's channel, whose INT2 terms the deck also takes; the others' INT1 terms set
+# the ramp's noise in calibration
+ROW_CHANNEL = "d"
+
+
+def _switch(core, name):
+    _, model, params = instance(core, name, "integrator")
+    if model.lower() != "tgate" or not {"wn", "wp"} <= set(params):
+        raise BlockError(f"{name} in integrator.sp is no tgate with wn and wp")
+    return f"tgate wn={params['wn']} wp={params['wp']}"
+
+
+def noise_deck(runner, netlist_text, units, start):
+    """`.noise` of each amplifier in the loops that CDS samples.
+
+    Every channel: INT1 integrating, the noise left across CI. Channel D also: V1 and V1 less
+    CI (which C2 samples with V1), INT2 integrating (across CI), and OTA2 clamped in unity gain
+    with C1, C2D and C4 on X2 and the pin on its output. Once: OTA1 clamped with only X1's
+    parasitics. A copy of the core's X node with the clamp open and a 1e9 H feedback gives the
+    island's own capacitance (amplifier input, open switches and wiring).
+    """
     vag = wholechip.VAG
     ports = _ota(netlist_text, runner.netlist)
-    _, _, wci, lci = cap_size(CELLS / "integrator.sp", "integrator", "xcid")
     _, core = subckt(read_cell(CELLS / "integrator.sp"), "integrator", "integrator.sp")
-    switch = {}
-    for name in ("xsxd", "xsvd"):
-        _, model, params = instance(core, name, "integrator")
-        if model.lower() != "tgate" or not {"wn", "wp"} <= set(params):
-            raise BlockError(f"{name} in integrator.sp is no tgate with wn and wp")
-        switch[name] = f"tgate wn={params['wn']} wp={params['wp']}"
-    _, _, w3, l3 = cap_size(CELLS / "flip_hold.sp", "flip_hold", "xc3d")
+    channel_switch = {c: _switch(core, f"xsx{c}") for c in CHANNELS}
+    output_switch = {c: _switch(core, f"xsv{c}") for c in CHANNELS}
+    clamp_switch = _switch(core, "xclamp")
+    ci = {c: cap_size(CELLS / "integrator.sp", "integrator", f"xci{c}")[2:] for c in CHANNELS}
+    c3 = {c: cap_size(CELLS / "flip_hold.sp", "flip_hold", f"xc3{c}")[2:] for c in CHANNELS}
+    c2 = {c: cap_size(CELLS / "branches.sp", "branches", f"xc2{c}")[2:] for c in CHANNELS}
     _, _, w1, l1 = cap_size(CELLS / "branches.sp", "branches", "xc1")
-    _, _, w2, l2 = cap_size(CELLS / "branches.sp", "branches", "xc2d")
     _, _, w4, l4 = cap_size(CELLS / "branches.sp", "branches", "xc4")
-    # Channel D's DAC with its top plate on X1: the five caps and the top plate's own load
+    # Each DAC with its top plate on X1: the five caps and the top plate's own load
     dac_text = read_cell(CELLS / "trim_dac.sp")
     dac_ports, dac_probe = probe(dac_text, "trim_dac", "trim_dac_top", ["top"], str(CELLS / "trim_dac.sp"))
-    fixed = {"vag": "vag", "x1": "x1"}
-    fixed.update({p: "vtr" for p in dac_ports if re.fullmatch(r"b\d", p)})
-    dac_map = switches_open(dac_ports, fixed)
-    dac_map["top"] = "x1"
-    dac_line = connect("xdac_d", dac_ports + ["top"], dac_map, "trim_dac_top", f"cu={dac_cu_d:.6g}")
 
-    lines = [runner.head("OTA noise in the integrating loops of channel D", ["trim_dac"]), dac_probe,
-             "OP_OPTIONS",
+    def cap(name, top, bottom, size):
+        return f"{name} {top} {bottom} cap_cmim w={size[0]} l={size[1]}"
+
+    def open_switches(x, closed=None):
+        # Load X with the open near-plate switches of the other channels
+        return [f"xoff{k}_{x} {x} vag 0 vdd vdd 0 {channel_switch[k]}" for k in CHANNELS if k != closed]
+
+    lines = [runner.head("Amplifier noise in the integrating and clamp loops of every channel", ["trim_dac"]),
+             dac_probe, ".options noopiter",
              _supplies(), _bias_line(netlist_text, runner.netlist),
-             f"vag vag 0 {vag}", f"vtr vtr 0 {vag}",
-             "* INT1 integrating channel D: CI out to X1, C3D and D's DAC on X1, C2D sampling V1",
-             f"vin1 inp1 0 dc {vag} ac 1",
-             _ota_line("xota1", ports, "inp1", "x1", "o1"),
-             "* CI behind its two closed channel switches, whose resistance limits the noise it stores",
-             f"xsx1 x1 cx1 vdd 0 vdd 0 {switch['xsxd']}",
-             f"xci1 cx1 cy1 cap_cmim w={wci} l={lci}",
-             f"xsv1 cy1 o1 vdd 0 vdd 0 {switch['xsvd']}",
-             f"rdc1 o1 x1 {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
-             f"xc3d1 x1 vag cap_cmim w={w3} l={l3}",
-             dac_line,
-             f"cwx1 x1 0 {WIRE_F:g}",
-             f"xc2d1 o1 vag cap_cmim w={w2} l={l2}",
-             f"cwo1 o1 0 {WIRE_F:g}",
-             "* INT2 integrating channel D: CI out to X2, C1, C2D, C4 on X2, OUT pin and C3D on VO",
-             "* vinj and iinj break the loop at the amplifier's output for its loop gain",
-             f"vin2 inp2 0 dc {vag} ac 1",
-             _ota_line("xota2", ports, "inp2", "x2", "a2"),
-             "vinj a2b a2 dc 0 ac 0",
-             "iinj 0 a2 dc 0 ac 0",
-             f"xsx2 x2 cx2 vdd 0 vdd 0 {switch['xsxd']}",
-             f"xci2 cx2 cy2 cap_cmim w={wci} l={lci}",
-             f"xsv2 cy2 a2b vdd 0 vdd 0 {switch['xsvd']}",
-             f"rdc2 a2b x2 {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
-             f"xc12 x2 vag cap_cmim w={w1} l={l1}",
-             f"xc2d2 x2 vag cap_cmim w={w2} l={l2}",
-             f"xc42 x2 vag cap_cmim w={w4} l={l4}",
-             f"cwx2 x2 0 {WIRE_F:g}",
-             "rpin a2b pin 500 noisy=0",
-             "cpin pin 0 4p",
-             f"xc3d2 a2b vag cap_cmim w={w3} l={l3}",
-             f"cwo2 a2b 0 {WIRE_F:g}"]
+             f"vag vag 0 {vag}", f"vtr vtr 0 {vag}"]
+    loops = []
+    for c in CHANNELS:
+        fixed = {"vag": "vag", "x1": f"x1{c}"}
+        fixed.update({p: "vtr" for p in dac_ports if re.fullmatch(r"b\d", p)})
+        dac_map = switches_open(dac_ports, fixed)
+        dac_map["top"] = f"x1{c}"
+        lines += [f"* Channel {c.upper()}: INT1 integrating, CI out to X1, C3 and the DAC on X1, C2 on V1",
+                  f"vin1{c} inp1{c} 0 dc {vag} ac 1",
+                  _ota_line(f"xota1{c}", ports, f"inp1{c}", f"x1{c}", f"o1{c}"),
+                  f"xsx1{c} x1{c} cx1{c} vdd 0 vdd 0 {channel_switch[c]}",
+                  cap(f"xci1{c}", f"cx1{c}", f"cy1{c}", ci[c]),
+                  f"xsv1{c} cy1{c} o1{c} vdd 0 vdd 0 {output_switch[c]}",
+                  f"rdc1{c} o1{c} x1{c} {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
+                  cap(f"xc31{c}", f"x1{c}", "vag", c3[c]),
+                  connect(f"xdac1{c}", dac_ports + ["top"], dac_map, "trim_dac_top", f"cu={units[c]:.6g}"),
+                  f"cwx1{c} x1{c} 0 {WIRE_F:g}",
+                  cap(f"xc21{c}", f"o1{c}", "vag", c2[c]),
+                  f"cwo1{c} o1{c} 0 {WIRE_F:g}"]
+        lines += open_switches(f"x1{c}", c)
+        loops.append(f"xota1{c}")
+        if c != ROW_CHANNEL:
+            continue
+        lines += ["* V1 less what CI keeps: X1 and the two switches, which C2 samples with V1",
+                  f"bd1{c} d1{c} 0 v=v(o1{c})-v(cy1{c})+v(cx1{c})",
+                  f"* Channel {c.upper()}: INT2 integrating, CI out to X2, C1, C2, C4 on X2, the pin and C3 on VO",
+                  f"vin2{c} inp2{c} 0 dc {vag} ac 1",
+                  _ota_line(f"xota2{c}", ports, f"inp2{c}", f"x2{c}", f"a2{c}"),
+                  f"vinj{c} a2b{c} a2{c} dc 0 ac 0",
+                  f"iinj{c} 0 a2{c} dc 0 ac 0",
+                  f"xsx2{c} x2{c} cx2{c} vdd 0 vdd 0 {channel_switch[c]}",
+                  cap(f"xci2{c}", f"cx2{c}", f"cy2{c}", ci[c]),
+                  f"xsv2{c} cy2{c} a2b{c} vdd 0 vdd 0 {output_switch[c]}",
+                  f"rdc2{c} a2b{c} x2{c} {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
+                  cap(f"xc12{c}", f"x2{c}", "vag", (w1, l1)),
+                  cap(f"xc22{c}", f"x2{c}", "vag", c2[c]),
+                  cap(f"xc42{c}", f"x2{c}", "vag", (w4, l4)),
+                  f"cwx2{c} x2{c} 0 {WIRE_F:g}",
+                  f"rpin2{c} a2b{c} pin2{c} 500 noisy=0", f"cpin2{c} pin2{c} 0 4p",
+                  cap(f"xc32{c}", f"a2b{c}", "vag", c3[c]),
+                  f"cwo2{c} a2b{c} 0 {WIRE_F:g}",
+                  f"* Channel {c.upper()}: OTA2 clamped through the clamp switch, X2's island with C1, C2, C4",
+                  f"vink{c} inpk{c} 0 dc {vag} ac 1",
+                  _ota_line(f"xotak{c}", ports, f"inpk{c}", f"xk{c}", f"ok{c}"),
+                  f"xclk{c} ok{c} xk{c} vdd 0 vdd 0 {clamp_switch}",
+                  cap(f"xc1k{c}", f"xk{c}", "vag", (w1, l1)),
+                  cap(f"xc2k{c}", f"xk{c}", "vag", c2[c]),
+                  cap(f"xc4k{c}", f"xk{c}", "vag", (w4, l4)),
+                  f"cwxk{c} xk{c} 0 {WIRE_F:g}",
+                  f"rpink{c} ok{c} pink{c} 500 noisy=0", f"cpink{c} pink{c} 0 4p",
+                  f"cwok{c} ok{c} 0 {WIRE_F:g}"]
+        lines += open_switches(f"x2{c}", c) + open_switches(f"xk{c}")
+        loops += [f"xota2{c}", f"xotak{c}"]
+
+    lines += ["* OTA1 clamped: X1 holds only its parasitics while C3's X1 switch is open",
+              f"vinq inpq 0 dc {vag} ac 1",
+              _ota_line("xotaq", ports, "inpq", "xq", "oq"),
+              f"xclq oq xq vdd 0 vdd 0 {clamp_switch}",
+              f"cwxq xq 0 {WIRE_F:g}", f"cwoq oq 0 {WIRE_F:g}",
+              "* X's island alone: clamp open, DC feedback through a choke, a current into X",
+              f"vinp inpp 0 dc {vag}",
+              _ota_line("xotap", ports, "inpp", "xp", "op"),
+              f"xclp op xp 0 vdd vdd 0 {clamp_switch}",
+              f"lfb op xp {ISLAND_L:g}",
+              f"cwxp xp 0 {WIRE_F:g}", f"cwop op 0 {WIRE_F:g}",
+              "ip 0 xp dc 0 ac 0"]
+    lines += open_switches("xq") + open_switches("xp")
+    loops += ["xotaq", "xotap"]
+
     # No KLU here: it breaks .noise
-    control = [".control", "set numdgt=12", "set units=degrees",
-               # Each noise analysis makes two plots: the spectra, then the integrated totals
-               # Take the noise across CI, which is what a channel keeps when its switches open
-               f"noise v(cy1,cx1) vin1 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
-               "setplot noise1", "wrdata ota_noise_int1.txt onoise_spectrum",
-               "setplot noise2", "let int1_total = onoise_total", "print int1_total",
-               f"noise v(cy2,cx2) vin2 dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
-               "setplot noise3", "wrdata ota_noise_int2.txt onoise_spectrum inoise_spectrum",
-               "setplot noise4", "let int2_total = onoise_total", "print int2_total",
-               "alter vin1 acmag=0", "alter vin2 acmag=0",
-               # Middlebrook's two injections, as in benches/stab.sp
-               "alter vinj acmag=1", "ac dec 40 1k 1g", "let tv = -v(a2)/v(a2b)", "set vplot = $curplot",
-               "alter vinj acmag=0", "alter iinj acmag=1", "ac dec 40 1k 1g", "alter iinj acmag=0",
-               "let ib = -i(vinj)", "let ti = -(1 - ib)/ib",
-               "let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)",
-               "let tdb = db(t)", "let tph = ph(t)",
-               "meas ac ugb2 when tdb=0", "meas ac ph2 find tph at=ugb2",
-               "print ugb2 ph2",
-               "rusage totiter", ".endc", ".end"]
+    control = [".control", "set numdgt=12", "set units=degrees"]
+    outputs = []
+    for c in CHANNELS:
+        outputs.append((f"ci1{c}", f"v(cy1{c},cx1{c})", f"vin1{c}"))
+    c = ROW_CHANNEL
+    outputs += [(f"v1{c}", f"v(o1{c})", f"vin1{c}"), (f"d1{c}", f"v(d1{c})", f"vin1{c}"),
+                (f"ci2{c}", f"v(cy2{c},cx2{c})", f"vin2{c}"), (f"x2k{c}", f"v(xk{c})", f"vink{c}")]
+    outputs.append(("x1k", "v(xq)", "vinq"))
+    plot = 0
+    for name, node, source in outputs:
+        # Each noise analysis makes two plots: the spectra, then the integrated totals
+        control += [f"noise {node} {source} dec 20 {NOISE_FSTART:g} {NOISE_FSTOP:g}",
+                    f"setplot noise{plot + 1}", f"wrdata noise_{name}.txt onoise_spectrum",
+                    f"setplot noise{plot + 2}", f"let {name}_total = onoise_total", f"print {name}_total"]
+        plot += 2
+    # Silence every loop's input before the two AC analyses
+    control += [f"alter {source} acmag=0" for source in sorted({source for _, _, source in outputs})]
+    control += ["alter ip acmag=1", f"ac lin 1 {ISLAND_FREQ:g} {ISLAND_FREQ:g}",
+                f"let island_f = imag(1/v(xp))/(2*pi*{ISLAND_FREQ:g})", "print island_f", "alter ip acmag=0",
+                # Middlebrook's two injections on channel D's INT2, as in benches/stab.sp
+                "alter vinjd acmag=1", "ac dec 40 1k 1g", "let tv = -v(a2d)/v(a2bd)", "set vplot = $curplot",
+                "alter vinjd acmag=0", "alter iinjd acmag=1", "ac dec 40 1k 1g", "alter iinjd acmag=0",
+                "let ib = -i(vinjd)", "let ti = -(1 - ib)/ib",
+                "let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)",
+                "let tdb = db(t)", "let tph = ph(t)",
+                "meas ac ugb2 when tdb=0", "meas ac ph2 find tph at=ugb2",
+                "print ugb2 ph2",
+                "rusage totiter", ".endc", ".end"]
     # Every analysis solves its own operating point, and Newton's method from zero does not find
     # the bias cell's: go straight to gmin stepping rather than fail 500 times first. (Source
     # stepping, four times cheaper at tt, failed at the slow corner and in a mismatch sample, and
     # ngspice then took a transient operating point that had not settled; check_log refuses one.)
-    # Start both loops from the OTA deck's operating point: in a mismatch sample gmin stepping
+    # Start every loop from the OTA deck's operating point: in a mismatch sample gmin stepping
     # alone found none
     guess = {name: value for name, value in start.items() if not name.startswith("xota.")}
-    for loop in ("xota1", "xota2"):
+    for loop in loops:
         guess.update({name.replace("xota.", f"{loop}.", 1): value for name, value in start.items()
                       if name.startswith("xota.")})
-    guess.update({node: vag for node in ("x1", "cx1", "cy1", "o1", "x2", "cx2", "cy2", "a2", "a2b")})
+    for c in CHANNELS:
+        guess.update({f"{node}{c}": vag for node in ("x1", "cx1", "cy1", "o1")})
+    guess.update({f"{node}{ROW_CHANNEL}": vag for node in ("x2", "cx2", "cy2", "a2", "a2b", "xk", "ok")})
+    guess.update({node: vag for node in ("xq", "oq", "xp", "op")})
     lines.append(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(guess.items())))
-    text = "\n".join(lines + control).replace("OP_OPTIONS", ".options noopiter") + "\n"
-    output = runner.run("ota_noise", text)
-    values = read_values(output, NOISE_FIGURES, "ota_noise deck")
-    f1, (d1,) = read_table(runner.folder / "ota_noise_int1.txt", 1)
-    f2, (d2, i2) = read_table(runner.folder / "ota_noise_int2.txt", 2)
-    for f, d, n in ((f1, d1, "INT1 output"), (f2, d2, "INT2 output"), (f2, i2, "INT2 input")):
-        check_spectrum(f, d, n)
-        if not (math.isclose(f[0], NOISE_FSTART, rel_tol=1e-6) and math.isclose(f[-1], NOISE_FSTOP, rel_tol=1e-6)):
-            raise BlockError(f"{n} noise spectrum spans {f[0]:g} to {f[-1]:g} Hz")
-    out = {}
-    for key, total, f, d in (("int1", values["int1_total"], f1, d1), ("int2", values["int2_total"], f2, d2)):
+    text = "\n".join(lines + control) + "\n"
+    output = runner.run("noise", text)
+    names = [f"{name}_total" for name, _, _ in outputs]
+    values = read_values(output, names + ["island_f", "ugb2", "ph2"], "noise deck")
+    variance = {}
+    for name, _, _ in outputs:
+        freq, waves = wholechip.read_wrdata(runner.folder / f"noise_{name}.txt", ["onoise_spectrum"], rising=True)
+        density = waves["onoise_spectrum"]
+        check_spectrum(freq, density, name)
+        if not (math.isclose(freq[0], NOISE_FSTART, rel_tol=1e-6) and math.isclose(freq[-1], NOISE_FSTOP, rel_tol=1e-6)):
+            raise BlockError(f"{name} noise spectrum spans {freq[0]:g} to {freq[-1]:g} Hz")
+        total = values[f"{name}_total"]
         if not total > 0:
-            raise BlockError(f"{key}: total output noise {total:g} V is not positive")
+            raise BlockError(f"{name}: total output noise {total:g} V is not positive")
         # ngspice's total against the printed spectrum, integrated piece by piece in log-log
-        check = integrate_power(f, d ** 2)
+        check = integrate_power(freq, density ** 2)
         if not math.isclose(check, total ** 2, rel_tol=0.05):
-            raise BlockError(f"{key}: ngspice's total noise {total ** 2:.4g} V^2 disagrees with its spectrum "
+            raise BlockError(f"{name}: ngspice's total noise {total ** 2:.4g} V^2 disagrees with its spectrum "
                              f"{check:.4g} V^2")
-        out[key] = total ** 2
-    return {"ota_noise_int1_v2": out["int1"], "ota_noise_int2_v2": out["int2"],
-            "ota_density_v2hz": density_at(f2, i2, DENSITY_FREQ) ** 2, "ota_ugb_hz": values["ugb2"],
-            "_int2_phase_deg": values["ph2"]}
+        variance[name] = total ** 2
+    if not 0 < values["island_f"] < 1e-12:
+        raise BlockError(f"X's island reads {values['island_f']:g} F")
+    terms = {c: {"int1_v2": variance[f"ci1{c}"]} for c in CHANNELS}
+    c = ROW_CHANNEL
+    # Covariance of what CI keeps and the rest of V1, from V1's variance and its two parts
+    cross = 0.5 * (variance[f"v1{c}"] - variance[f"ci1{c}"] - variance[f"d1{c}"])
+    if abs(cross) > 1.05 * math.sqrt(variance[f"ci1{c}"] * variance[f"d1{c}"]):
+        raise BlockError(f"channel {c}: V1's noise {variance[f'v1{c}']:.4g} V^2 does not split into CI's and "
+                         f"the rest's ({variance[f'ci1{c}']:.4g} and {variance[f'd1{c}']:.4g} V^2)")
+    terms[c].update({"x1_v2": variance[f"d1{c}"], "x1_ci1_v2": cross, "int2_v2": variance[f"ci2{c}"],
+                     "clamp2_v2": variance[f"x2k{c}"]})
+    return {"noise_terms": terms, "clamp1_v2": variance["x1k"], "island_f": values["island_f"],
+            "ota_ugb_hz": values["ugb2"], "_int2_phase_deg": values["ph2"]}
 
 
 def integrate_power(freq, psd):
@@ -893,7 +956,7 @@ def simulate(env, folder):
     u, e, start = ota_dc_deck(runner, vdd, netlist_text)
     poly = fit_error_poly(u, e)
     a0 = local_gain(u, e)
-    noise = ota_noise_deck(runner, netlist_text, units["d"], start)
+    noise = noise_deck(runner, netlist_text, units, start)
     dac, _ = dac_deck(runner, netlist_text, units)
 
     result = {
@@ -908,9 +971,9 @@ def simulate(env, folder):
         "ota_a0": a0,
         "ota_error_poly": poly,
         "ota_swing_v": [float(u[0]), float(u[-1])],
-        "ota_noise_int1_v2": noise["ota_noise_int1_v2"],
-        "ota_noise_int2_v2": noise["ota_noise_int2_v2"],
-        "ota_density_v2hz": noise["ota_density_v2hz"],
+        "noise_terms": noise["noise_terms"],
+        "clamp1_v2": noise["clamp1_v2"],
+        "island_f": noise["island_f"],
         "ota_ugb_hz": noise["ota_ugb_hz"],
         "operating_point": start,
         "runs": runner.runs,

@@ -52,6 +52,8 @@ class Params:
     comparator_carry: float
     noise1: dict = field(default_factory=dict)   # INT1 and INT2 state noise a frame, V^2
     noise2: dict = field(default_factory=dict)
+    noise12: dict = field(default_factory=dict)  # their covariance a frame, V^2
+    noise_terms: dict = field(default_factory=dict)  # the parts of noise1 and noise2 by source
 
     @classmethod
     def from_dict(cls, data):
@@ -158,16 +160,41 @@ def settled_offsets(params, codes, frames=800):
     return result
 
 
-def loop_gains(ch, frequency):
-    """Gains from a charge a frame into INT1 and into INT2 to the output, at a frequency."""
+def transfer(ch, frequency):
+    """Complex gains from a charge a frame into INT1 and into INT2 to the output."""
     z1 = np.exp(-2j * math.pi * frequency * FRAME_S)
     denominator = ((1 + ch.k4) - z1) * (1 - z1) + ch.k2 * ch.k3 * z1
-    return abs(ch.k2 / denominator), abs((1 - z1) / denominator)
+    return ch.k2 / denominator, (1 - z1) / denominator
+
+
+def loop_gains(ch, frequency):
+    """Gains from a charge a frame into INT1 and into INT2 to the output, at a frequency."""
+    gain1, gain2 = transfer(ch, frequency)
+    return abs(gain1), abs(gain2)
+
+
+def density_parts(params, c, frequency):
+    """Each term's share of the squared output density at a frequency, (V/rtHz)^2.
+
+    INT1's terms pass through gain1, INT2's through gain2, and the covariance of the two
+    integrators' charges through 2 Re(gain1 gain2*).
+    """
+    ch = params.channels[c]
+    gain1, gain2 = transfer(ch, frequency)
+    weight = {"1": abs(gain1) ** 2, "2": abs(gain2) ** 2}
+    parts = {}
+    for name, variance in params.noise_terms.get(c, {}).items():
+        parts[name] = 2 * FRAME_S * variance * weight["1" if name in ("ktc1", "ota1", "clamp1") else "2"]
+    parts["x1_ci1"] = 2 * FRAME_S * 2 * (gain1 * np.conj(gain2)).real * params.noise12.get(c, 0.0)
+    return parts
 
 
 def noise_density(params, c, frequency):
     """One-sided output noise density, V/rtHz, on the demultiplexed 125 kHz sample sequence."""
     ch = params.channels[c]
-    gain1, gain2 = loop_gains(ch, frequency)
-    variance = params.noise1[c] * gain1 ** 2 + params.noise2[c] * gain2 ** 2
+    gain1, gain2 = transfer(ch, frequency)
+    variance = params.noise1[c] * abs(gain1) ** 2 + params.noise2[c] * abs(gain2) ** 2 + \
+        2 * (gain1 * np.conj(gain2)).real * params.noise12.get(c, 0.0)
+    if not variance > 0:
+        raise ValueError(f"channel {c}: output noise variance {variance:g} is not positive")
     return math.sqrt(2 * FRAME_S * variance)

@@ -264,25 +264,6 @@ def run(deck_path):
     return text, cpu
 
 
-def read_columns(path, names, rows=10):
-    """Read a wrdata file: a frequency or time column and a value column for each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ComparatorError(f"no data file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ComparatorError(f"garbled data file {path}: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < rows:
-        raise ComparatorError(f"data file {path} has shape {data.shape}, expected {2 * len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise ComparatorError(f"data file {path} holds non-finite values")
-    axis = data[:, 0]
-    if np.any(np.diff(axis) <= 0):
-        raise ComparatorError(f"data file {path} does not rise in its first column")
-    return axis, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
-
-
 def _at(axis, wave, instant):
     if not axis[0] <= instant <= axis[-1]:
         raise ComparatorError(f"instant {instant * 1e6:.4f} us lies outside the record")
@@ -291,7 +272,7 @@ def _at(axis, wave, instant):
 
 def reads(folder, vddd):
     """Latch input, V1's own move and the decision of each read."""
-    time, waves = read_columns(Path(folder) / "transient.txt", WAVES)
+    time, waves = wholechip.read_wrdata(Path(folder) / "transient.txt", WAVES, rising=True)
     if time[-1] < STOP * (1 - 1e-6):
         raise ComparatorError(f"transient ends at {time[-1] * 1e6:.3f} us, {STOP * 1e6:.3f} us expected "
                               "(truncated)")
@@ -381,7 +362,7 @@ def simulate(env, folder):
     # to V1 by the transient gain, plus the kT/C that the auto-zero pair holds. The kT/C frozen on
     # the preamp inputs and the stores when the reset releases is left out: it is shared onto the
     # 5 pF pair or divided by the gain ahead of it.
-    frequency, spectra = read_columns(work / "noise.txt", ["onoise_spectrum"])
+    frequency, spectra = wholechip.read_wrdata(work / "noise.txt", ["onoise_spectrum"], rising=True)
     preamp = stored_noise(frequency, spectra["onoise_spectrum"]) / gain
     kelvin = temperature(logs["comparator_noise"]) + 273.15
     if abs(kelvin - 273.15 - settings["temp"]) > 0.01:

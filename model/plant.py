@@ -20,7 +20,11 @@ class Plant:
         pass
 
     def p1(self, channel, code, cal, reset):
-        self.model.slot(CHANNELS[channel], 0.0, code, bool(cal), bool(reset))
+        c = CHANNELS[channel]
+        self.model.slot(c, 0.0, code, bool(cal), bool(reset))
+        # Draw INT1's own noise into V1, each channel from its own loading
+        if cal and not reset:
+            self.model.v1[c] += np.sqrt(self.params.noise1[c]) * self.random.standard_normal()
 
     def auto_zero(self, channel):
         self.sampled[channel] = self.model.v1[CHANNELS[channel]]

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import wholechip
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks  # noqa: E402
@@ -175,22 +177,22 @@ def test_read_values_does_not_take_a_longer_name():
         blocks.read_values("c3_a = 1e-13\n", ["c3"])
 
 
-def test_read_table(tmp_path):
+def test_read_wrdata(tmp_path):
     rows = "\n".join(f" {x:.6e} {x:.6e} {x:.6e} {2 * x:.6e} " for x in np.linspace(-1, 1, 11))
-    x, (first, second) = blocks.read_table(write(tmp_path, rows, "t.txt"), 2)
-    assert np.allclose(second, 2 * x)
+    x, waves = wholechip.read_wrdata(write(tmp_path, rows, "t.txt"), ["first", "second"], rows=3)
+    assert np.allclose(waves["second"], 2 * x)
 
 
 @pytest.mark.parametrize("text", ["1 2 3 4\n1 2\n", "1 2 3 4\n", "1 2 3 x\n2 3 4 5\n3 4 5 6\n",
                                   "1 2 3 nan\n2 3 4 5\n3 4 5 6\n"])
-def test_read_table_fails_on_garbled_or_short_files(tmp_path, text):
-    with pytest.raises(BlockError):
-        blocks.read_table(write(tmp_path, text, "t.txt"), 2)
+def test_read_wrdata_fails_on_garbled_or_short_files(tmp_path, text):
+    with pytest.raises(wholechip.BenchError):
+        wholechip.read_wrdata(write(tmp_path, text, "t.txt"), ["first", "second"], rows=3)
 
 
-def test_read_table_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(BlockError, match="no data file"):
-        blocks.read_table(tmp_path / "none.txt", 1)
+def test_read_wrdata_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(wholechip.BenchError, match="no data file"):
+        wholechip.read_wrdata(tmp_path / "none.txt", ["first"])
 
 
 @pytest.mark.parametrize("text", ["Error: no such vector onoise_spectrum", "tran simulation(s) aborted",

@@ -2,16 +2,22 @@
 
 import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import hz_fit
-from model import channel, coupling_floor, cosim
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import channel_model  # noqa: E402
+from model import channel, cosim
 from model.assemble import AssembleError, parameters
 from model.channel import CHANNELS, Blume, Params
 
 UNIT = {c: hz_fit.CHANNELS[c][3] * 1e-3 for c in CHANNELS}
+NOISE_FOUND = {"int1_v2": 1e-9, "x1_v2": 2e-9, "x1_ci1_v2": 0.5e-9, "int2_v2": 1e-9, "clamp2_v2": 4e-9}
 
 
 def ideal(q1=None, q1_cal=None, q2=0.0, memory=0.0, coupling=0.0, error_poly=(0.0,), comparator_noise=0.0):
@@ -93,8 +99,8 @@ def test_memory_carries_channel_a_into_b():
 def test_parameters_refuse_a_missing_capacitor():
     cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
              "c4": 0.31e-12, "c2": dict.fromkeys(CHANNELS, 0.0), "c3": dict.fromkeys(CHANNELS, 0.5e-12),
-             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "ota_noise_int1_v2": 1e-9,
-             "ota_noise_int2_v2": 1e-9,
+             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
+             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
              "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
     with pytest.raises(AssembleError):
         parameters(27, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
@@ -104,8 +110,8 @@ def test_flip_adds_channel_a_excess_to_every_channel():
     cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
              "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
              "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
-             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "ota_noise_int1_v2": 1e-9,
-             "ota_noise_int2_v2": 1e-9,
+             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
+             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
              "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
     fringe = dict.fromkeys(CHANNELS, 0.0)
     settling = {"settle": 0.0, "memory": 0.0}
@@ -120,22 +126,6 @@ def test_flip_adds_channel_a_excess_to_every_channel():
         parameters(27, cells, settling, 0.0, fringe, flip={"k3": 0.036, "charge_square": 0.0})
 
 
-def test_coupling_floor_falls_as_the_shield_rises_and_needs_its_inputs(tmp_path):
-    low = coupling_floor.floor_farads(51.6, 8.0, 1.34, 1.0, 4.1)
-    high = coupling_floor.floor_farads(51.6, 8.0, 1.34, 2.0, 4.1)
-    assert 0 < high < low < 1e-15
-    with pytest.raises(coupling_floor.FloorError):
-        coupling_floor.floor_farads(51.6, 1.5, 1.34, 2.0, 4.1)
-    garbled = tmp_path / "integrator.py"
-    garbled.write_text("size = 51.6\n")
-    with pytest.raises(coupling_floor.FloorError):
-        coupling_floor.layout_geometry(garbled)
-    itf = tmp_path / "stack.itf"
-    itf.write_text("DIELECTRIC ox5 {THICKNESS=1.34 ER=4.1 }\n")
-    with pytest.raises(coupling_floor.FloorError):
-        coupling_floor.stack(itf)
-
-
 @pytest.mark.parametrize("residual", [{"a": -3.3, "b": 1.7, "c": -0.4, "d": 12.2},
                                       {"a": 12.2, "b": -0.4, "c": 1.7, "d": -3.3}])
 def test_search_against_the_model_leaves_half_a_step(tmp_path, residual):
@@ -147,3 +137,58 @@ def test_search_against_the_model_leaves_half_a_step(tmp_path, residual):
     after = channel.settled_offsets(Params.from_dict(ideal(q1=q1)), codes)
     assert max(abs(v) for v in after.values()) <= 0.5e-3 + 1e-9
     assert result["cal_time_us"] < 500
+
+
+def test_noise_terms_add_on_their_integrators():
+    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
+             "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
+             "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
+             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
+             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
+             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    params = parameters(85, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
+    d = params["noise_terms"]["d"]
+    k2 = 1.1e-12 / 4e-12
+    assert d["clamp2"] == pytest.approx(((0.31 + 1.1 + 0.31 + 0.15) / 4) ** 2 * 4e-9)
+    assert d["clamp1"] == pytest.approx((0.15 / 4) ** 2 * 1e-9)
+    assert d["x1"] == pytest.approx(k2 ** 2 * 2e-9)
+    assert params["noise1"]["d"] == pytest.approx(d["ktc1"] + d["ota1"] + d["clamp1"])
+    assert params["noise2"]["d"] == pytest.approx(d["ktc2"] + d["ota2"] + d["clamp2"] + d["x1"])
+    assert params["noise12"]["d"] == pytest.approx(k2 * 0.5e-9)
+    model = Params.from_dict(params)
+    parts = channel.density_parts(model, "d", 6000.0)
+    assert math.sqrt(sum(parts.values())) == pytest.approx(channel.noise_density(model, "d", 6000.0))
+
+
+def test_correlated_charges_add_as_one_sequence():
+    """A charge on INT1 that INT2 also receives, k2 times, is one source through both paths."""
+    params = ideal()
+    sigma2, k2 = 1e-9, params["channels"]["d"]["k2"]
+    params["noise1"] = dict.fromkeys(CHANNELS, sigma2)
+    params["noise2"] = dict.fromkeys(CHANNELS, k2 ** 2 * sigma2)
+    params["noise12"] = dict.fromkeys(CHANNELS, k2 * sigma2)
+    model = Params.from_dict(params)
+    gain1, gain2 = channel.transfer(model.channels["d"], 6000.0)
+    expected = math.sqrt(2 * channel.FRAME_S * sigma2 * abs(gain1 + k2 * gain2) ** 2)
+    assert channel.noise_density(model, "d", 6000.0) == pytest.approx(expected)
+    params["noise12"] = dict.fromkeys(CHANNELS, -k2 * sigma2)
+    anti = channel.noise_density(Params.from_dict(params), "d", 6000.0)
+    assert anti == pytest.approx(math.sqrt(2 * channel.FRAME_S * sigma2 * abs(gain1 - k2 * gain2) ** 2))
+
+
+
+@pytest.mark.parametrize("poly,rise_db", [((0.0, 0.0, 2e-3), 6.02), ((0.0, 0.0, 0.0, 2e-3), 12.04)])
+def test_thd_follows_the_order_of_the_term(poly, rise_db):
+    params = Params.from_dict(ideal(error_poly=poly))
+    codes = dict.fromkeys(CHANNELS, 0)
+    full = channel_model.distortion(params, codes)
+    half = channel_model.distortion(params, codes, output_vpp=1.0)
+    for c in CHANNELS:
+        assert full[c] - half[c] == pytest.approx(rise_db, abs=0.3)
+
+
+def test_thd_is_judged_at_2vpp_peak_to_peak():
+    params = Params.from_dict(ideal(error_poly=(0.0, 0.0, 2e-3)))
+    record = channel_model.scaled_record(params, dict.fromkeys(CHANNELS, 0), "d", 6000.0, channel_model.OUTPUT_VPP)
+    assert channel_model.OUTPUT_VPP == 2.0
+    assert np.ptp(record) == pytest.approx(2.0, rel=0.02)

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import wholechip
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import comparator_block as cb
@@ -116,7 +118,7 @@ def test_decision_against_the_latch_input_fails(tmp_path):
 
 def test_missing_transient_fails(tmp_path):
     print("no transient file")
-    with pytest.raises(cb.ComparatorError, match="no data file"):
+    with pytest.raises(wholechip.BenchError, match="no data file"):
         cb.reads(tmp_path, VDDD)
 
 
@@ -137,8 +139,8 @@ def test_garbled_data_fails(tmp_path, garble):
         rows[40], rows[41] = rows[41], rows[40]
     path = tmp_path / "noise.txt"
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(cb.ComparatorError):
-        cb.read_columns(path, ["onoise_spectrum"])
+    with pytest.raises(wholechip.BenchError):
+        wholechip.read_wrdata(path, ["onoise_spectrum"], rising=True)
 
 
 def test_white_noise_is_counted_twice():

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from model import cosim, spectrum
-from model.channel import CHANNELS, FRAME_S, Blume, Params, loop_gains, noise_density
+from model.channel import CHANNELS, FRAME_S, Blume, Params, density_parts, noise_density
 
 FS = 1 / FRAME_S
 CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}
@@ -641,15 +641,16 @@ def plot_noise(path, params, printed_uv, where, values, run_label):
     if abs(estimate - printed_uv) > 1e-3 * printed_uv:
         raise DatasheetError(f"the model with the run's parameters at {where} gives {estimate:.4f} uV/rtHz, "
                              f"the run printed {printed_uv:.4f}")
-    ch = params.channels["d"]
     frequency = np.linspace(100, FS / 2, 600)
-    parts = {"INT1 (C3, DAC, amplifier)": params.noise1["d"], "INT2 (C1, C2, C4, amplifier)": params.noise2["d"]}
+    labels = {"ktc1": "INT1 kT/C", "ota1": "OTA1 integrating", "clamp1": "OTA1 clamp",
+              "ktc2": "INT2 kT/C", "ota2": "OTA2 integrating", "clamp2": "OTA2 clamp",
+              "x1": "X1 sampled by C2", "x1_ci1": "X1 with CI1, correlated"}
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 3.4), gridspec_kw={"width_ratios": [3, 2]})
-    total = np.zeros_like(frequency)
-    for (label, variance), which in zip(parts.items(), (0, 1)):
-        density = np.array([math.sqrt(2 * FRAME_S * variance) * loop_gains(ch, f)[which] for f in frequency]) * 1e6
-        total += density ** 2
-        left.plot(frequency / 1e3, density, lw=1, label=label)
+    shares = [density_parts(params, "d", f) for f in frequency]
+    total = np.array([sum(share.values()) for share in shares]) * 1e12
+    for name, label in labels.items():
+        density = np.sqrt(np.maximum([share[name] for share in shares], 0.0)) * 1e6
+        left.plot(frequency / 1e3, density, lw=0.9, label=label)
     left.plot(frequency / 1e3, np.sqrt(total), color="black", lw=1.4, label="total")
     left.plot([CENTRES["d"] / 1e3], [estimate], "o", color="tab:red", label=f"6 kHz: {estimate:.2f} uV/rtHz")
     left.set_xlabel("frequency (kHz)")
@@ -668,7 +669,8 @@ def plot_noise(path, params, printed_uv, where, values, run_label):
     right.set_title("Each corner", fontsize=9)
     right.set_ylim(0, 5)
     right.legend(fontsize=7, loc="upper center", ncol=2)
-    figure.suptitle(f"Noise estimate from .noise plus kT/C folding ({run_label})", fontsize=9)
+    figure.suptitle(f"Noise estimate: CDS's two samples of each amplifier from .noise, kT/C folded ({run_label})",
+                    fontsize=9)
     save(figure, path)
     return estimate
 

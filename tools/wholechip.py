@@ -318,20 +318,28 @@ def check_time_reversals(text, log_path, frames):
     print(f"logic time reversals: {len(reversals)} in {frames:.1f} frames, longest {worst * 1e9:.2f} ns", flush=True)
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file: a time and a value column for each vector."""
+def read_wrdata(path, names, rows=10, rising=False):
+    """Read an ngspice wrdata file: an axis (time or frequency) and a value column for each vector.
+
+    Every value must be finite; with rising, the axis must increase from row to row.
+    """
     import numpy as np
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
+        raise BenchError(f"no data file {path}")
     try:
-        data = np.loadtxt(path)
+        data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise BenchError(f"garbled waveform file {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 10:
-        raise BenchError(f"waveform file {path} has shape {data.shape}, expected {2 * len(names)} columns")
-    time = data[:, 0]
-    return time, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+        raise BenchError(f"garbled data file {path}: {error}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < rows:
+        raise BenchError(f"data file {path} has shape {data.shape}, expected {2 * len(names)} columns "
+                         f"and {rows} rows at least")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"data file {path} holds values that are not finite")
+    axis = data[:, 0]
+    if rising and np.any(np.diff(axis) <= 0):
+        raise BenchError(f"data file {path} does not rise in its first column")
+    return axis, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
 
 
 def fail(error):

@@ -1,0 +1,30 @@
+# Channel D's noise on the complete estimate
+
+CDS samples every amplifier's white noise twice, once as its clamp opens and once as the
+channel's switches open at the end of the integrating phase. The model's noise deck
+(`model/blocks.py`, `noise_deck`) takes both, with X1's noise that C2D samples with V1 and its
+covariance against what CI1 keeps, and X's own island capacitance from an AC read with the clamp
+open (459 fF at tt: the input pair's gate, the open switches and the wiring, against the 133 fF
+guessed before). The bench prints each term a frame on CI and its share of the squared density
+at 6 kHz.
+
+## The first design (CI = 4 pF)
+
+From `signoff sim -j 3 --out build/model_before signoff/blume.toml model --samples 0`
+(schematic view with the extracted integrator core), each term in uV^2 a frame:
+
+| Term | Integrator | tt | slow | fast |
+|---|---|---|---|---|
+| kT/C of C3D and D's DAC | INT1 | 891 | 608 | 1230 |
+| OTA1 across CI, integrating | INT1 | 849 | 603 | 1152 |
+| OTA1's clamp sample on X1's island | INT1 | 238 | 157 | 358 |
+| kT/C of C1, C2D and C4 | INT2 | 1033 | 730 | 1368 |
+| OTA2 across CI, integrating | INT2 | 900 | 646 | 1212 |
+| OTA2's clamp sample on X2's island | INT2 | 1739 | 1272 | 2355 |
+| X1's noise that C2D samples with V1 | INT2 | 688 | 501 | 900 |
+| X1's noise against CI1's (covariance) | both | 180 | 135 | 237 |
+| Density at 6 kHz (uV/rtHz) | | 4.36 | 3.68 | 5.08 |
+
+The estimate that the noise row used before, kT/C and the integrating samples only, read 3.39,
+2.84 and 3.95 uV/rtHz. OTA1's clamp term is 25 times the plan's guess because the island is
+3.5 times larger than guessed.
