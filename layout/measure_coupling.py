@@ -104,7 +104,7 @@ def main():
 
     # Read the array from the drawing and set the halo to its pitch
     try:
-        plates, placements, _ = coupling_floor.drawn_core(gds)
+        plates, placements, _ = coupling_floor.drawn_core(gds, halves=True)
     except coupling_floor.FloorError as error:
         fail(str(error))
     pitch = max(abs(a[axis] - b[axis]) for a, b in itertools.combinations(placements.values(), 2) for axis in (0, 1))

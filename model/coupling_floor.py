@@ -81,12 +81,31 @@ def boxes(polygons, layer):
     return [p.bounding_box() for p in polygons if (p.layer, p.datatype) == LAYER[layer]]
 
 
-def drawn_core(gds=GDS):
-    """The integrating capacitors as drawn: the cell's plates, its placements and the shield strips.
+# Halves of one capacitor, stacked with their plates joined, lie at most this far apart
+HALF_GAP_UM = 3.0
 
-    Returns the plates (layer -> box from the cell's origin), the placements (column, row) -> origin,
-    and for the column gap (axis 0) and the row gap (axis 1) the shield's spans across the gap on
-    Metal5 and TopMetal1.
+
+def stacks(references, height):
+    """References of one MIM cell grouped into capacitors: halves stacked at one x, each group's lowest first."""
+    groups = []
+    for reference in sorted(references, key=lambda r: (round(r.origin[0], 4), r.origin[1])):
+        last = groups[-1][-1] if groups else None
+        if last is not None and round(last.origin[0], 4) == round(reference.origin[0], 4) and \
+                0 < reference.origin[1] - last.origin[1] - height <= HALF_GAP_UM:
+            groups[-1].append(reference)
+        else:
+            groups.append([reference])
+    return groups
+
+
+def drawn_core(gds=GDS, halves=False):
+    """The integrating capacitors as drawn: their plates, placements and the shield strips.
+
+    Each capacitor is one MIM cell or that cell's halves stacked with a small gap. Returns the
+    plates (layer -> box from the capacitor's origin, over all its halves, or with halves=True
+    the lowest half's alone), the placements (column, row) -> origin of the lowest half, and for
+    the column gap (axis 0) and the row gap (axis 1) the shield's spans across the gap on Metal5
+    and TopMetal1.
     """
     import gdstk
 
@@ -97,38 +116,49 @@ def drawn_core(gds=GDS):
         raise FloorError(f"{gds} holds no cell integrator")
     top = top[0]
 
-    # Take the MIM cell placed four times as the integrating capacitors
+    # Take the MIM cell whose stacks form a 2 x 2 array as the integrating capacitors
     placed = {}
     for reference in top.references:
         if boxes(reference.cell.polygons, "mim"):
             placed.setdefault(reference.cell.name, []).append(reference)
-    array = [references for references in placed.values() if len(references) == 4]
-    if len(array) != 1:
-        raise FloorError(f"{gds}: expected one MIM cell placed four times, found {sorted(placed)}")
-    references = array[0]
+    arrays = []
+    for references in placed.values():
+        mim = boxes(references[0].cell.polygons, "mim")[0]
+        groups = stacks(references, mim[1][1] - mim[0][1])
+        columns = {round(g[0].origin[0], 4) for g in groups}
+        rows = {round(g[0].origin[1], 4) for g in groups}
+        if len(groups) == 4 and len(columns) == 2 and len(rows) == 2 and len({len(g) for g in groups}) == 1:
+            arrays.append(groups)
+    if len(arrays) != 1:
+        raise FloorError(f"{gds}: expected one MIM cell whose capacitors form a 2 x 2 array, found {sorted(placed)}")
+    groups = arrays[0]
+    references = [reference for group in groups for reference in group]
     if any(r.rotation or r.x_reflection or r.magnification != 1 for r in references):
         raise FloorError(f"{gds}: an integrating capacitor is rotated, mirrored or scaled")
+    rise = groups[0][-1].origin[1] - groups[0][0].origin[1]
     plates = {}
     for layer in LAYER:
         found = boxes(references[0].cell.polygons, layer)
         if len(found) != 1:
             raise FloorError(f"{gds}: {references[0].cell.name} has {len(found)} shapes on {layer}, expected one")
-        plates[layer] = found[0]
-    columns = sorted({round(r.origin[0], 4) for r in references})
-    rows = sorted({round(r.origin[1], 4) for r in references})
-    if len(columns) != 2 or len(rows) != 2:
-        raise FloorError(f"{gds}: the integrating capacitors are no 2 x 2 array")
-    placements = {(columns.index(round(r.origin[0], 4)), rows.index(round(r.origin[1], 4))): tuple(r.origin)
-                  for r in references}
+        (x0, y0), (x1, y1) = found[0]
+        plates[layer] = found[0] if halves else ((x0, y0), (x1, y1 + rise))
+    columns = sorted({round(g[0].origin[0], 4) for g in groups})
+    rows = sorted({round(g[0].origin[1], 4) for g in groups})
+    placements = {(columns.index(round(g[0].origin[0], 4)), rows.index(round(g[0].origin[1], 4))): tuple(g[0].origin)
+                  for g in groups}
 
     # Find the strips that run the whole length of each gap
+    whole = {layer: box for layer, box in plates.items()}
+    if halves:
+        whole = {layer: ((x0, y0), (x1, y1 + rise)) for layer, ((x0, y0), (x1, y1)) in plates.items()}
     shields = {}
     for axis, origins in ((0, columns), (1, rows)):
         across = 1 - axis
         others = rows if axis == 0 else columns
-        low = origins[0] + max(box[1][axis] for box in plates.values())
-        high = origins[1] + min(box[0][axis] for box in plates.values())
-        reach = (others[0] + plates["m5"][0][across], others[1] + plates["m5"][1][across])
+        low = origins[0] + max(box[1][axis] for box in whole.values())
+        high = origins[1] + min(box[0][axis] for box in whole.values())
+        reach = (others[0] + whole["m5"][0][across], others[1] + whole["m5"][1][across])
         shields[axis] = {layer: [(box[0][axis], box[1][axis]) for box in boxes(top.polygons, layer)
                                  if box[0][axis] >= low and box[1][axis] <= high
                                  and box[0][across] <= reach[0] and box[1][across] >= reach[1]]
