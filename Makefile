@@ -72,6 +72,16 @@ whole_pass: rtl layout
 supply_split: rtl layout
 	signoff sim --out build/supply_split benches/supply_split.toml supply_charge
 
+# OTA2's noise on channel D's CI in a transient with a seeded source, beside the model's terms
+# from .noise, at tt, once, outside CI. MODEL_RUN names a model run folder with noise_terms.json.
+.PHONY: noise_check
+NOISE_RUN := build/noise_check/spec/noise_transient/tt
+noise_check:
+	@test -z "$(MODEL_RUN)" || test -f "$(MODEL_RUN)/noise_terms.json" || \
+		{ echo "no noise_terms.json in the model run $(MODEL_RUN)"; exit 1; }
+	signoff sim --out build/noise_check benches/noise_check.toml noise_transient --corner tt
+	$(PYTHON) benches/noise_transient.py --report $(NOISE_RUN) $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
+
 # Draw the integrator core, its LVS netlist, its extraction with each transistor's fingers
 # merged, which the whole-circuit benches simulate, and the coupling between its channels
 layout: build/layout/integrator.gds build/layout/integrator_lvs.sp build/layout/integrator_merged.spice \

@@ -407,3 +407,73 @@ to 29 in the same order.
        layer heights, ``doc/notes/coupling.md``). The model uses the larger and prints the
        crosstalk with the shields left out beside it.
      - the model's ``crosstalk`` row; ``tests/test_coupling.py``
+
+Review of the noise redesign
+----------------------------
+
+Before the cells changed, a reviewer who had no part in the redesign worked its budget and sizes
+through with only the specification, the plan and the budget (capacitors scaled by 2.5 to a
+10 pF CI, the amplifier's first stage and Miller capacitors doubled, its output stage by 1.5,
+channel switches doubled and the clamp switch by 2.5), by hand and with device checks of its own
+on the kit's models. Rows 37 to 43 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The budget took X's island as 97 to 194 fF, but the input pair's gate alone is 0.40 pF
+       on the first cut and 0.81 pF at 400u/1.2u. With 0.9 pF islands, OTA1's clamp sample
+       rises from 14 to 124 uV^2 a frame and OTA2's from 725 to 956, and channel D reads about
+       3.27 uV/rtHz at the fast corner, within the 4 uV/rtHz row but short of the 3.2 aim.
+     - medium
+     - The input pair is 267u/0.8u at the same current and W/L (0.38 pF of gate, 3% more gm),
+       and the sizes are judged on the model bench's own noise deck, which reads the island.
+     - the model's ``noise`` row
+   * - 38
+     - The clamp switch grew with CI, so its charge per capacitor is unchanged, while every
+       other group's falls by 2.5. A check of the bare gate leaves 18 to 26 mV/V of output
+       offset on channel A, about the whole measured sensitivity, so it does not fall with the
+       capacitors.
+     - medium
+     - Not made here: a two-step clamp release (the wide part first, a 2u/4u part a driver tap
+       later) changes the timing.
+     - row ``supply_offset``, pending
+   * - 39
+     - Slew is 5.8 V/us at tt, 4.0 at slow and 8.7 at fast, below the plan's 10 V/us block
+       target, as on the first cut. It costs about 0.11 us of settling at slow; 10 V/us would
+       break the supply-current row.
+     - low
+     - The settle rows judge the slew's cost; the plan's block target is not the
+       specification's.
+     - ``settle_int1``, ``settle_int2``, ``core_settle``
+   * - 40
+     - The supply current meets its row but with 9% to the 0.96 mA target at ff by estimate.
+     - low
+     - ``idd`` at all three corners before the sizes land.
+     - ``supply_current``
+   * - 41
+     - The channel switches' pole moved toward the integrating loop (13 to 14 MHz at ss, 3.0 V
+       and 85 C, 16.5 MHz before), and ``stab`` measures the clamp loops only.
+     - low
+     - The settle rows time both integrating loops with their real loads, which is where the
+       switches' pole would show.
+     - ``settle_int1``, ``settle_int2``
+   * - 42
+     - The ramp's noise on channel A after eight frames is about 55 uV rms at fast, most of the
+       plan's 60 uV for the decision, so the offset after trim may reach 1.6 to 1.7 mV.
+     - low
+     - The model draws each channel's INT1 noise into V1 in calibration and judges
+       ``cal_offset`` with it.
+     - ``cal_offset``, ``cal_offset_mismatch``
+   * - 43
+     - The drawn core no longer matches the new sizes until it is redrawn.
+     - low
+     - The core is redrawn by the same script with each CI as two stacked halves, the
+       diagonals and shields kept.
+     - ``signoff/integrator.toml`` (DRC, LVS, ``core_settle``)

@@ -28,6 +28,16 @@ from model import cosim, spectrum
 from model.channel import CHANNELS, FRAME_S, Blume, Params, density_parts, noise_density
 
 FS = 1 / FRAME_S
+NOISE_TERMS = {"ktc1": ("INT1", "kT/C of C3D and D's DAC, sampled and transferred"),
+               "ota1": ("INT1", "OTA1 and its switches across CI, integrating"),
+               "clamp1": ("INT1", "OTA1's clamp sample on X1's island"),
+               "ktc2": ("INT2", "kT/C of C1, C2D and C4"),
+               "ota2": ("INT2", "OTA2 and its switches across CI, integrating"),
+               "clamp2": ("INT2", "OTA2's clamp sample on X2's island"),
+               "x1": ("INT2", "X1's noise that C2D samples with V1"),
+               "x1_ci1": ("both", "covariance of X1's noise and what CI1 keeps")}
+FLOW_CORNERS = {"flow_slack_slow": "Liberty slow (1.08 V, 125 C)", "flow_slack_fast": "Liberty fast (1.32 V, -40 C)",
+                "flow_violations": "Liberty slow and fast"}
 CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}
 COLOURS = {"a": "tab:blue", "b": "tab:orange", "c": "tab:green", "d": "tab:red"}
 PLOT_LIMIT_BYTES = 100_000
@@ -289,8 +299,10 @@ def collect_rows(run, report, config):
             margin = bound - result["value"]
         elif kind == "min":
             margin = result["value"] - bound
+        # The flow has no corners of the run: name the Liberty corners that its figures come from
+        where = FLOW_CORNERS.get(name, result["where"]) if bench == "flow" else result["where"]
         entry.update(status=state, value=result["value"], value_text=result["value_text"],
-                     where=result["where"], folder=folder.relative_to(run).as_posix(),
+                     where=where, folder=folder.relative_to(run).as_posix(),
                      view=view_of(figure, folder), margin=margin)
         rows.append(entry)
     return rows
@@ -791,6 +803,10 @@ def write_document(out, run, run_label, commit_note, report, rows, pins, logic_p
                           for row in open_rows)
     stretch_text = "; ".join(f"`{row['name']}` {row['value_text']} {row['unit']} against {limit_text(row)} "
                              f"({status_text(row)})" for row in rows if row["stretch"] and row["status"] != "open")
+    noise_rows = "\n".join(f"| {label} | {integrator} | {extras['noise_terms'][f'noise_{name}_d_uv2']:.0f} |"
+                           for name, (integrator, label) in NOISE_TERMS.items())
+    supply_rows = "\n".join(f"| {c.upper()} | {extras['supply_steps'][f'residual_{c}_low_steps']:+.2f} | "
+                            f"{extras['supply_steps'][f'residual_{c}_high_steps']:+.2f} |" for c in CHANNELS)
     codes = extras["codes"]
     code_text = ", ".join(f"{c.upper()} {code} ({signed_steps(code):+.1f} steps)" for c, code in zip(CHANNELS, codes))
     if extras["timed"]:
@@ -947,13 +963,35 @@ The rows that this run leaves missed or open:
 
 The crosstalk spectrum is the model's at {extras['crosstalk_where']}, where the row's worst value lies, with the
 parameters and codes of `spec/model/{extras['crosstalk_folder']}`; it reproduces the printed {extras['crosstalk_db']:.2f} dB.
+The coupling between side-by-side channels' plates is {extras['coupling']['coupling_ff']:.3f} fF, from a field solve of
+the drawn core across its grounded shields (`make layout`, `doc/notes/coupling.md`). With the shields left out it
+would be {extras['coupling']['coupling_unshielded_ff']:.3f} fF, and the crosstalk {extras['coupling']['crosstalk_unshielded_db']:.2f} dB.
 
 ![Noise estimate]({relative['noise']})
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the model takes the kT/C of every branch and
 the noise that `.noise` leaves across each integrating capacitor as white sample sequences, folds them onto the
 125 kHz output sequence and shapes them by the loop. The density is one-sided. The left plot is at
-{extras['noise_where']}, where the row's worst value lies ({extras['noise_uv']:.2f} uV/rtHz).
+{extras['noise_where']}, where the row's worst value lies ({extras['noise_uv']:.2f} uV/rtHz). CDS samples each
+amplifier twice a frame, once as its clamp opens and once as the channel's switches open, and both samples count.
+The terms there, each a variance a frame on CI:
+
+| Term | Integrator | uV^2 a frame |
+|---|---|---|
+{noise_rows}
+
+## Offset against the supply
+
+Calibration runs at the supply of the moment and trims the offset there. Channel A's calibration residual moves by
+{extras['supply']['value_text']} mV of output offset per volt of supply at {extras['supply']['where']} (row
+`supply_offset`, {status_text(extras['supply'])} against {limit_text(extras['supply'])}), from the INT1 half's residual
+on transistors at 3.0 and 3.6 V taken to the output as the model does, one step of residual for each 1 mV of offset.
+A part calibrated at one supply and run at another keeps that change on top of its trimmed offset. Residuals in
+steps:
+
+| Channel | 3.0 V | 3.6 V |
+|---|---|---|
+{supply_rows}
 
 ## Layout
 
@@ -1042,6 +1080,14 @@ def main(argv=None):
     if "noise" not in values:
         raise DatasheetError(f"{run / 'spec' / 'values.csv'} holds no values of the noise row")
     noise = plot_noise(plots["noise"], noise_params, noise_printed, noise_row["where"], values["noise"], run_label)
+    noise_terms = log_figures(noise_folder / "command.log", [f"noise_{name}_d_uv2" for name in NOISE_TERMS])
+    coupling = log_figures(talk_folder / "command.log", ["coupling_ff", "coupling_unshielded_ff",
+                                                         "crosstalk_unshielded_db"])
+    supply_row = by_name["supply_offset"]
+    if supply_row["status"] == "open":
+        raise DatasheetError("the run gives no supply_offset figure")
+    supply_log = log_figures(run / supply_row["folder"] / "command.log",
+                             [f"residual_{c}_{end}_steps" for c in CHANNELS for end in ("low", "high")])
 
     samples = {}
     for row in rows:
@@ -1057,6 +1103,7 @@ def main(argv=None):
         "pretrim_range": f"{min(pretrim):.2f} to {max(pretrim):.2f} mV",
         "crosstalk_where": talk_row["where"], "crosstalk_folder": Path(talk_row["folder"]).name,
         "crosstalk_db": talk, "noise_where": noise_row["where"], "noise_uv": noise,
+        "noise_terms": noise_terms, "coupling": coupling, "supply": supply_row, "supply_steps": supply_log,
     }
     write_document(out, run, str(run), commit_note, report, rows, pins, logic_pins, config["corners"], extras)
     for row in rows:
