@@ -34,21 +34,21 @@ xdr_step step_h step_early step_earlyb step_late step_lateb vdd 0 driver
 xdut x out vag vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + clamp clampb rst rstb vbn vbp vbcn vbcp vdd 0 integrator
 
-* Sampling capacitor: 2 pF from 2.5 V to 0.5 V puts 4 pC, so 1 V, on the 4 pF CI.
-* It is 0.6% over half of CI to match the 22 fF of plate fringe that the extracted CI carries.
+* Sampling capacitor: 5 pF from 2.5 V to 0.5 V puts 10 pC, so 1 V, on the 10 pF CI.
+* It is 0.4% over half of CI to match the 38 fF of plate fringe that the extracted CI of channel A carries.
 * Half of CI is a heavier feedback load than any branch of the filter (k at most 0.35).
-xcs x cs_bottom cap_cmim w=36.6u l=36.6u  $ half the CI area and its fringe
-xss_n cs_bottom step_earlyb vhigh 0 sg13_hv_nmos w=2u l=0.45u  $ as the channel switches
-xss_p cs_bottom step_early vhigh vdd sg13_hv_pmos w=4u l=0.4u   $ as the channel switches
-xsr_n cs_bottom step_late vlow 0 sg13_hv_nmos w=2u l=0.45u      $ as the channel switches
-xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=4u l=0.4u    $ as the channel switches
+xcs x cs_bottom cap_cmim w=57.81u l=57.81u  $ half the CI area and its fringe
+xss_n cs_bottom step_earlyb vhigh 0 sg13_hv_nmos w=4u l=0.45u  $ as the channel switches
+xss_p cs_bottom step_early vhigh vdd sg13_hv_pmos w=8u l=0.4u   $ as the channel switches
+xsr_n cs_bottom step_late vlow 0 sg13_hv_nmos w=4u l=0.45u      $ as the channel switches
+xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=8u l=0.4u    $ as the channel switches
 
 * Channel D's C3 sampling the output through its two series gates, bottom plate on VAG
 xc3o_n out vdd c3_middle 0 sg13_hv_nmos w=1u l=0.45u  $ as xs3od
 xc3o_p out 0 c3_middle vdd sg13_hv_pmos w=2u l=0.4u   $ as xs3od
 xc3s_n c3_middle vdd c3_top 0 sg13_hv_nmos w=1u l=0.45u  $ as xs3sd
 xc3s_p c3_middle 0 c3_top vdd sg13_hv_pmos w=2u l=0.4u   $ as xs3sd
-xc3 c3_top c3_bottom cap_cmim w=26.63u l=26.63u  $ C3D, the largest
+xc3 c3_top c3_bottom cap_cmim w=42.26u l=42.26u  $ C3D, the largest
 xc3g_n c3_bottom vdd vag 0 sg13_hv_nmos w=1u l=0.45u  $ as xs3gd
 xc3g_p c3_bottom 0 vag vdd sg13_hv_pmos w=2u l=0.4u   $ as xs3gd
 

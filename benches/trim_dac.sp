@@ -2,7 +2,7 @@ Trim DAC steps into a virtual ground
 .include $ROOT/cells/trim_dac.sp
 .include $ROOT/cells/trim_bus.sp
 
-* A kit OTA in the integrator's feedback holds X1, so every code's charge lands on a 4 pF CI
+* A kit OTA in the integrator's feedback holds X1, so every code's charge lands on a 10 pF CI
 vdd vdd 0 {vdd}
 vag_src vag_s 0 1.5
 rag vag_s vag 50
@@ -15,7 +15,7 @@ rtrn vtrn_s vtrn 50
 ctrn vtrn 0 100n
 xbias vbn vbp vbcn vbcp vdd 0 bias
 xota vag x1 v1 vbn vbp vbcn vbcp vdd 0 ota
-xci x1 v1 cap_cmim w=51.6u l=51.6u
+xci x1 v1 cap_cmim w=197u l=33.8u
 
 * Hold CI reset until 0.9 us, so that the loop starts closed
 xrst x1 v1 rst rstb vdd 0 tgate wn=1u wp=2u
@@ -24,7 +24,7 @@ vrstb rstb 0 pwl(0 0 0.9u 0 0.902u {vdd})
 
 * Connect channel D's DAC for good, and step the bus through the bits one after another
 * Each bit steps 0.5 us after the last, so V1 shows the half unit, 1, 2, 4 and 8 units in turn
-xdac x1 vag vdd 0 0 vdd 0 vdd b0 b1 b2 b3 b4 vdd 0 trim_dac cu=43.1f
+xdac x1 vag vdd 0 0 vdd 0 vdd b0 b1 b2 b3 b4 vdd 0 trim_dac cu=107.8f
 vb4 d4 0 pulse(0 {vddd} 1u 2n 2n 10u 20u)
 vb0 d0 0 pulse(0 {vddd} 1.5u 2n 2n 10u 20u)
 vb1 d1 0 pulse(0 {vddd} 2u 2n 2n 10u 20u)
@@ -35,7 +35,7 @@ xbus d0 d1 d2 d3 d4 b0 b1 b2 b3 b4 vtrp vtrn vddd vdd 0 trim_bus
 
 .tran 2n 3.5u
 
-* Read V1 settled before each step; a unit is 25 mV on 43.1 fF into 4 pF, 269 uV on V1
+* Read V1 settled before each step; a unit is 25 mV on 107.8 fF into 10 pF, 269 uV on V1
 .meas tran v_0 find v(v1) at=0.99u
 .meas tran v_h find v(v1) at=1.49u
 .meas tran v_1 find v(v1) at=1.99u

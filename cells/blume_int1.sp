@@ -26,12 +26,12 @@ xhold out vag x1 vos
 + sl_a slb_a sl_b slb_b sl_c slb_c sl_d slb_d
 + cale caleb vdd vss flip_hold
 
-* Trim DACs on one bus, unit = C3 x 1 mV / 25 mV
+* Trim DACs on one bus, unit = k3 x CI x 1 mV / 25 mV with CI = 10 pF
 xbus dac0 dac1 dac2 dac3 dac4 tb0 tb1 tb2 tb3 tb4 vtrp vtrn vddd vdd vss trim_bus
-xdac_a x1 vag p1l_a p1lb_a p2l_a p2lb_a rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=5.1f
-xdac_b x1 vag p1l_b p1lb_b p2l_b p2lb_b rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=9.5f
-xdac_c x1 vag p1l_c p1lb_c p2l_c p2lb_c rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=24.6f
-xdac_d x1 vag p1l_d p1lb_d p2l_d p2lb_d rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=43.1f
+xdac_a x1 vag p1l_a p1lb_a p2l_a p2lb_a rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=12.7f
+xdac_b x1 vag p1l_b p1lb_b p2l_b p2lb_b rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=23.7f
+xdac_c x1 vag p1l_c p1lb_c p2l_c p2lb_c rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=61.6f
+xdac_d x1 vag p1l_d p1lb_d p2l_d p2lb_d rse rseb tb0 tb1 tb2 tb3 tb4 vdd vss trim_dac cu=107.8f
 
 * Comparator controls at 3.3 V
 * The preamp reset is the shifter's complementary output, so that a low prst_n resets

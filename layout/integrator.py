@@ -20,6 +20,9 @@ LAYER = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 PITCH = 0.7  # stub and track pitch, 0.3 wires with 0.4 via pads
+# One MIM may not exceed 5625 um2, so each CI and each Miller capacitor is drawn as two halves,
+# one above the other, with their plates joined across this gap
+HALF_GAP = 2.0
 WIRE = 0.3
 
 top = gdstk.Cell("integrator")
@@ -176,16 +179,16 @@ def build():
     # Guard out the same way: out is open loop between a channel's early edge and the clamp, and
     # each late or clamp gate line beside it coupled 5.7 fF to out against 3.0 fF for its
     # complement, which left about 0.9 fC in every channel each slot (7 steps on channel A)
-    clamp = tgate("x", "out", "clamp", "clampb", 2, 4, order=["clamp", "vss", "out", "vss", "x"])
-    switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 2, 4, order=[f"e{c}", "vss", f"x{c}", "vss", "x"]),
+    clamp = tgate("x", "out", "clamp", "clampb", 5, 10, order=["clamp", "vss", "out", "vss", "x"])
+    switches = {c: [tgate("x", f"x{c}", f"e{c}", f"e{c}b", 4, 8, order=[f"e{c}", "vss", f"x{c}", "vss", "x"]),
                     tgate(f"x{c}", f"y{c}", "rst", "rstb", 1, 2, order=[f"x{c}", f"y{c}", "rst"]),
-                    tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 2, 4, order=[f"l{c}", "vss", f"y{c}", "vss", "out"])]
+                    tgate(f"y{c}", "out", f"l{c}", f"l{c}b", 4, 8, order=[f"l{c}", "vss", f"y{c}", "vss", "out"])]
                 for c in CHANNELS}
 
     # Input pair interdigitated as AABBBBAA groups around shared sources, so each side has one centroid
     group_stripes = ["tail", "f1", "tail", "f2", "tail", "f2", "tail", "f1"]
     group_gates = ["x", "x", "vag", "vag", "vag", "vag", "x", "x"]
-    pair = Mos("nmosHV", 400, 1.2, 40, group_stripes * 5 + ["tail"], group_gates * 5)
+    pair = Mos("nmosHV", 560, 0.8, 56, group_stripes * 7 + ["tail"], group_gates * 7)
 
     # Set each channel's switches below its capacitor's leads, between guard stubs, so that no plate's
     # track or stub runs beside or across another channel's
@@ -193,20 +196,20 @@ def build():
         return [c] + [devices[kind] for devices in switches[c]] + [None]
 
     nmos = group("a", 0) + [clamp[0]] + group("d", 0) + [
-        mos("nmosHV", 24, 2, "tail", "vbn", "vss", ng=4), pair] + group("c", 0) + [
-        mos("nmosHV", 12, 0.5, "m", "vbcn", "s1"), mos("nmosHV", 12, 0.5, "gn", "vbcn", "s2"),
-        mos("nmosHV", 24, 4, "s1", "m", "vss", ng=2), mos("nmosHV", 24, 4, "s2", "m", "vss", ng=2),
-        mos("nmosHV", 6, 0.5, "gp", "vabn", "gn"), mos("nmosHV", 4, 2, "vabp", "vbn", "vss"),
+        mos("nmosHV", 48, 2, "tail", "vbn", "vss", ng=8), pair] + group("c", 0) + [
+        mos("nmosHV", 24, 0.5, "m", "vbcn", "s1", ng=2), mos("nmosHV", 24, 0.5, "gn", "vbcn", "s2", ng=2),
+        mos("nmosHV", 48, 4, "s1", "m", "vss", ng=4), mos("nmosHV", 48, 4, "s2", "m", "vss", ng=4),
+        mos("nmosHV", 12, 0.5, "gp", "vabn", "gn", ng=2), mos("nmosHV", 4, 2, "vabp", "vbn", "vss"),
         mos("nmosHV", 4, 0.5, "vabn", "vabn", "von"), mos("nmosHV", 6.5, 1, "von", "von", "vss"),
-        mos("nmosHV", 26, 1, "out", "gn", "vss", ng=2)] + group("b", 0)
+        mos("nmosHV", 39, 1, "out", "gn", "vss", ng=3)] + group("b", 0)
     pmos = group("a", 1) + [clamp[1]] + group("d", 1) + [
-        mos("pmosHV", 60, 2, "f1", "vbp", "vdd", ng=6), mos("pmosHV", 60, 2, "f2", "vbp", "vdd", ng=6),
-        mos("pmosHV", 30, 0.5, "m", "vbcp", "f1", ng=2), mos("pmosHV", 30, 0.5, "gp", "vbcp", "f2", ng=2)] + group("c", 1) + [
-        mos("pmosHV", 12, 0.5, "gp", "vabp", "gn"), mos("pmosHV", 6, 0.5, "vop", "vop", "vdd"),
+        mos("pmosHV", 120, 2, "f1", "vbp", "vdd", ng=12), mos("pmosHV", 120, 2, "f2", "vbp", "vdd", ng=12),
+        mos("pmosHV", 60, 0.5, "m", "vbcp", "f1", ng=4), mos("pmosHV", 60, 0.5, "gp", "vbcp", "f2", ng=4)] + group("c", 1) + [
+        mos("pmosHV", 24, 0.5, "gp", "vabp", "gn", ng=2), mos("pmosHV", 6, 0.5, "vop", "vop", "vdd"),
         mos("pmosHV", 8, 0.5, "vabp", "vabp", "vop"), mos("pmosHV", 10, 2, "vabn", "vbp", "vdd"),
-        mos("pmosHV", 24, 0.5, "out", "gp", "vdd", ng=2)] + group("b", 1)
-    resistor = pcell("rppd", w="1u", l="7.5u")
-    capacitor = pcell("cmim", w="51.6u", l="51.6u")
+        mos("pmosHV", 36, 0.5, "out", "gp", "vdd", ng=3)] + group("b", 1)
+    resistor = pcell("rppd", w="1.25u", l="7.5u")
+    capacitor = pcell("cmim", w="57.7u", l="57.7u")
     compensation = pcell("cmim", w="58.6u", l="58.6u")
 
     # Place the NMOS row over a substrate tie
@@ -313,14 +316,26 @@ def guard(x, tap_y, start_y, stub, net):
     pin(net, x, start_y, stub)
 
 
+def halves(cell, side, x, y):
+    """Two MIM halves, one above the other, with bottom plates joined on Metal5 and top plates on TopMetal1."""
+    for k in (0, 1):
+        top.add(gdstk.Reference(cell, (x, y + k * (side + HALF_GAP))))
+    rect("m5", x - 0.6, y + side, x + side + 0.6, y + side + HALF_GAP)
+    for k in range(4):
+        strap_x = x + round(side * (2 * k + 1) / 8, 1)
+        rect("tm1", strap_x - 3.0, y + side - 1.5, strap_x + 3.0, y + side + HALF_GAP + 1.5)
+
+
 def capacitors(capacitor, compensation, x0, y0):
     """The four CI in a 2x2 square with A/C and B/D on the diagonals, shields between, then the Miller caps."""
-    size, gap = 51.6, 8.0
-    step = size + gap
+    size, gap = 57.7, 8.0
+    tall = 2 * size + HALF_GAP
+    step, rise = size + gap, tall + gap
     corner = {"d": (0, 0), "c": (1, 0), "a": (0, 1), "b": (1, 1)}
+    outer = []
     for c, (i, j) in corner.items():
-        cx, cy = x0 + i * step, y0 + j * step
-        top.add(gdstk.Reference(capacitor, (cx, cy)))
+        cx, cy = x0 + i * step, y0 + j * rise
+        halves(capacitor, size, cx, cy)
         if j == 0:
             # Lower row: leads straight down from the bottom edge
             lead(f"x{c}", cx + 10.0 + 20.0 * i, cy, "top")
@@ -331,6 +346,7 @@ def capacitors(capacitor, compensation, x0, y0):
             edge = cx if i == 0 else cx + size
             for k, (net, plate, height) in enumerate([(f"x{c}", "top", 10.0), (f"y{c}", "bottom", 30.0)]):
                 lx = free_x(edge + side * (7.0 + 4.0 * k), side)
+                outer.append(lx)
                 ly = cy + height
                 if plate == "top":
                     rect("tm1", edge - side * 2.0, ly - 0.85, lx, ly + 0.85)
@@ -342,9 +358,9 @@ def capacitors(capacitor, compensation, x0, y0):
 
     # Shields: a cross between the four, and strips outside the lower pair, on Metal5 and TopMetal1
     left, right = x0 - 4.0, x0 + 2 * step - gap + 4.0
-    middle_x, middle_y = x0 + size + gap / 2, y0 + size + gap / 2
+    middle_x, middle_y = x0 + size + gap / 2, y0 + tall + gap / 2
     for layer in ("m5", "tm1"):
-        rect(layer, middle_x - 1.0, y0 - 1.5, middle_x + 1.0, y0 + 2 * step)
+        rect(layer, middle_x - 1.0, y0 - 1.5, middle_x + 1.0, y0 + 2 * rise)
         rect(layer, left, middle_y - 1.0, right, middle_y + 1.0)
         for strip in (left, right):
             rect(layer, strip - 1.0, y0 - 1.5, strip + 1.0, middle_y + 1.0)
@@ -358,10 +374,12 @@ def capacitors(capacitor, compensation, x0, y0):
         pin("vss", sx, y0 - 3.0, "m5")
 
     # Miller capacitors beside the array, leads down
-    mx = x0 + 2 * step + 12.0
+    # Start them past the right-hand leads of the upper row, which the device stubs below can push
+    # sideways beyond the array's edge and which would otherwise run across a Miller plate
+    mx = max(x0 + 2 * step + 12.0, max(outer) + 8.0)
     for k, (plate_top, plate_bottom) in enumerate([("gp", "zp"), ("gn", "zn")]):
         cx = mx + k * (58.6 + 8.0)
-        top.add(gdstk.Reference(compensation, (cx, y0)))
+        halves(compensation, 58.6, cx, y0)
         lead(plate_top, cx + 15.0, y0, "top")
         lead(plate_bottom, cx + 40.0, y0, "bottom")
 

@@ -561,7 +561,7 @@ def noise_deck(runner, netlist_text, units, start):
         return [f"xoff{k}_{x} {x} vag 0 vdd vdd 0 {channel_switch[k]}" for k in CHANNELS if k != closed]
 
     lines = [runner.head("Amplifier noise in the integrating and clamp loops of every channel", ["trim_dac"]),
-             dac_probe, ".options noopiter",
+             dac_probe,
              _supplies(), _bias_line(netlist_text, runner.netlist),
              f"vag vag 0 {vag}", f"vtr vtr 0 {vag}"]
     loops = []
@@ -661,12 +661,9 @@ def noise_deck(runner, netlist_text, units, start):
                 "meas ac ugb2 when tdb=0", "meas ac ph2 find tph at=ugb2",
                 "print ugb2 ph2",
                 "rusage totiter", ".endc", ".end"]
-    # Every analysis solves its own operating point, and Newton's method from zero does not find
-    # the bias cell's: go straight to gmin stepping rather than fail 500 times first. (Source
-    # stepping, four times cheaper at tt, failed at the slow corner and in a mismatch sample, and
-    # ngspice then took a transient operating point that had not settled; check_log refuses one.)
-    # Start every loop from the OTA deck's operating point: in a mismatch sample gmin stepping
-    # alone found none
+    # Every analysis solves its own operating point. Start every loop from the OTA deck's
+    # operating point, from which Newton's method converges at once (ten times cheaper here than
+    # gmin stepping, which ngspice still falls back to)
     guess = {name: value for name, value in start.items() if not name.startswith("xota.")}
     for loop in loops:
         guess.update({name.replace("xota.", f"{loop}.", 1): value for name, value in start.items()

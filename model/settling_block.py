@@ -58,11 +58,11 @@ xdut x out vag ea eab la lab eb ebb lb lbb 0 vdd 0 vdd 0 vdd 0 vdd
 + clamp clampb rst rstb vbn vbp vbcn vbcp vdd 0 integrator
 
 * Sampling capacitor: half of CI from vhigh to vlow, a step of half their difference on channel A
-xcs x cs_bottom cap_cmim w=36.6u l=36.6u
-xss_n cs_bottom step_earlyb vhigh 0 sg13_hv_nmos w=2u l=0.45u
-xss_p cs_bottom step_early vhigh vdd sg13_hv_pmos w=4u l=0.4u
-xsr_n cs_bottom step_late vlow 0 sg13_hv_nmos w=2u l=0.45u
-xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=4u l=0.4u
+xcs x cs_bottom cap_cmim w=57.81u l=57.81u
+xss_n cs_bottom step_earlyb vhigh 0 sg13_hv_nmos w=4u l=0.45u
+xss_p cs_bottom step_early vhigh vdd sg13_hv_pmos w=8u l=0.4u
+xsr_n cs_bottom step_late vlow 0 sg13_hv_nmos w=4u l=0.45u
+xsr_p cs_bottom step_lateb vlow vdd sg13_hv_pmos w=8u l=0.4u
 
 * Output pin
 rpin out pin 500

@@ -85,13 +85,17 @@ def test_subcircuit_without_ends_fails(tmp_path):
 
 
 def test_project_cells_give_the_architecture_sizes():
+    """CI of 10 pF, and each channel's DAC unit k3 CI over the 25 mV reference span, for a 1 mV step."""
     cells = blocks.CELLS
     top, bottom, w, l = blocks.cap_size(cells / "integrator.sp", "integrator", "xcia")
-    assert (w, l) == ("51.6u", "51.6u")
+    area, perimeter = blocks.spice_number(w) * blocks.spice_number(l) * 1e12, \
+        2 * (blocks.spice_number(w) + blocks.spice_number(l)) * 1e6
+    assert 1.5e-15 * area + 0.04e-15 * perimeter == pytest.approx(10e-12, rel=0.005)
     top, bottom, w, l = blocks.cap_size(cells / "flip_hold.sp", "flip_hold", "xc3d")
     assert (top, bottom) == ("c3td", "c3bd")
+    k3 = {"a": 0.0318, "b": 0.0591, "c": 0.1540, "d": 0.2694}
     units = blocks.dac_units()
-    assert units == pytest.approx({"a": 5.1e-15, "b": 9.5e-15, "c": 24.6e-15, "d": 43.1e-15})
+    assert units == pytest.approx({c: k * 10e-12 * 1e-3 / 25e-3 for c, k in k3.items()}, rel=0.01)
 
 
 def test_dac_units_fail_without_a_channel(tmp_path):

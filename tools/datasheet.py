@@ -833,7 +833,7 @@ read from `cells/blume.sp` and `rtl/blume_logic.sv` in the working tree.
 
 Blume is a four-channel, time-multiplexed switched-capacitor bandpass biquad for the analog front end of a
 mixed-signal microcontroller, on IHP SG13G2 with sg13_hv devices. One pair of class-AB amplifiers serves all four
-channels. Each channel keeps its state on its own pair of 4 pF integrating capacitors, and correlated double
+channels. Each channel keeps its state on its own pair of 10 pF integrating capacitors, and correlated double
 sampling clamps each amplifier between channels, which removes its offset, its 1/f noise and the charge that the
 previous channel left on it. On leaving reset the part trims the residual output offset of each channel with a
 5-bit sign-magnitude charge-injection DAC. After calibration the output offset is at most 2 mV, and this run

@@ -3,7 +3,7 @@
 Blume is a four-channel, time-multiplexed switched-capacitor bandpass biquad for the analog front
 end of a mixed-signal microcontroller, on IHP SG13G2 with sg13_hv devices (3.0 to 3.6 V, -40 to
 85 C). One pair of class-AB amplifiers serves all four channels. Each channel keeps its state on its
-own pair of 4 pF integrating capacitors, and correlated double sampling (CDS) clamps each amplifier
+own pair of 10 pF integrating capacitors, and correlated double sampling (CDS) clamps each amplifier
 between channels, which removes the amplifier's offset, its 1/f noise and the charge that the
 previous channel left on it. On leaving reset the part trims the residual output offset of each
 channel with a 5-bit sign-magnitude charge-injection DAC.
@@ -153,19 +153,19 @@ split once, outside CI.
 
 ## What changed in this cut
 
-The channel model is built, with its block simulations and the calibration search co-simulated
-in Icarus, and judges the specification's calibration, crosstalk, noise and distortion rows at
-every corner and in ten mismatch samples (the `model` bench, below). The `step` bench no longer
-reads an output offset from its fit, which had taken INT2's constant charge for one
-(`doc/notes/normal-mode-charge.md`): it reads INT1's charge a frame from V1 and VO, and compares
-channel D's step and every channel's charge with the model. Parallel runs in one folder write
-`.spiceinit` once before they start (`doc/notes/spiceinit-race.md`), and a whole-circuit run may
-hold 16 logic time reversals for each frame it spans, none longer than half a clock. The planted
-fault `tests/faults/trim_bus_references_swapped.patch` exchanges the trim bus's two references,
-which turns every DAC's sign, and must fail `cal_offset` through the DAC's block simulation.
-`doc/design_review.rst` holds the review of the corners and the drawn core, and `doc/notes/` one
-note for each design failure met; `doc/notes/simulation-cost.md` keeps the cost trials of the
-whole-circuit benches.
+The noise estimate is complete. CDS samples each amplifier's white noise twice, as its clamp opens
+and as the channel's switches open, and the model now takes both, with X1's noise that C2D samples
+with V1 and its covariance against what CI1 keeps. On the first design that estimate read 5.08
+uV/rtHz at the fast corner against the 4 uV/rtHz limit (`doc/notes/noise-estimate.md`), so every
+capacitor is now 2.5 times larger (CI = 10 pF, the DAC units with C3 so that a step stays 1 mV),
+and each amplifier runs its first stage at twice the current into twice the Miller capacitance,
+with a shorter input pair that keeps X's island small. A reviewer worked the new sizes through
+before the cells changed (`doc/design_review.rst`, rows 37 to 43), and the integrator core is
+redrawn at the new sizes by the same script. THD is judged at 2 Vpp peak to peak, the search's
+decisions see each channel's own ramp noise, and the coupling between the channels' plates is
+measured in the drawn core (a field solve across the shields, `doc/notes/coupling.md`). `make
+noise_check` runs a seeded transient outside CI that checks the model's arithmetic for OTA2's two
+samples (`doc/notes/noise-transient.md`).
 
 ## Channel model
 
@@ -194,16 +194,21 @@ operation with the codes that the search chose.
 | charge against the held VO | channel A's flip hold and INT1 holding 0, +0.5 and -0.5 V (`model/flip_block.py`) |
 | DAC step of each bit and sign | each channel's DAC on the shared trim bus into an OTA and CI, the bus driven as the logic drives it |
 | comparator offset and noise | auto-zero and two one-step reads through the chip's sense path, and `.noise` of the preamp with the auto-zero pair's kT/C (`model/comparator_block.py`) |
-| amplifier noise | `.noise` of each integrating loop of channel D, the noise left across CI from 10 kHz to 1 GHz |
-| coupling between channels | the extracted plate-to-plate capacitance, or where the extractor sees none behind its shields, a floor from the geometry: the fringe between facing top plates over the grounded shield, 0.17 fF (`model/coupling_floor.py`) |
+| amplifier noise | `.noise` from 10 kHz to 1 GHz of every channel's INT1 integrating loop (across CI), and for channel D also V1 and V1 less CI (which C2D samples), INT2's integrating loop (across CI) and OTA2 clamped in unity gain with C1, C2D and C4 on X2 and the pin on its output; OTA1 clamped with X1's parasitics; X's island capacitance from an AC read with the clamp open (`model/blocks.py`, `noise_deck`) |
+| coupling between channels | the larger of Magic's extraction at a halo as wide as the capacitor pitch and a two-dimensional field solve across the grounded shields with the kit's layer heights (`make layout`, `layout/measure_coupling.py`); the bench also prints the crosstalk with the shields left out |
 
 The figures are `offset_before_mv` and `offset_after_mv` (worst channel), `cal_time_us` (reset
 release to `cal_done`), `crosstalk_db` (channel A at 2 Vpp and 1 kHz, B at 1.5 kHz, B's output at
 1 kHz against A's, by a coherent DFT of 1000 demultiplexed frames, `model/spectrum.py`), `thd_db`
-(2 Vpp output at each channel's centre, worst channel) and `noise_uv`. The noise at channel D's
-centre is an estimate: every frame's kT/C of the branches (sampled and transferred) and the
-noise that `.noise` leaves across CI are taken as white sample sequences, folded onto the 125 kHz
-output sequence and shaped by the loop, one-sided.
+(2 Vpp peak to peak at the output at each channel's centre, worst channel) and `noise_uv`. The
+noise at channel D's centre is an estimate: every frame's kT/C of the branches, each amplifier's
+sample as its clamp opens (the island's charge, (C1 + C2D + C4 + Cp)/CI of X2's noise, and Cp/CI of
+X1's) and as the channel's switches open (the noise across CI), and X1's noise that C2D samples
+with V1, are taken as white sample sequences, folded onto the 125 kHz output sequence and shaped by
+the loop, one-sided, with the covariance of X1's noise and CI1's charge through both paths. The
+bench prints every term a frame and its share of the density. In calibration the plant draws each
+channel's INT1 noise a frame into V1 (kT/C of its C3 and DAC, OTA1 across its CI and OTA1's clamp
+sample), beside the comparator's own noise at each decision.
 
 ## Logic
 

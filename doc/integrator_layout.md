@@ -8,9 +8,9 @@ The integrator core (`cells/integrator.sp` with `cells/ota.sp` and `cells/tgate.
 
 The NMOS row sits on a substrate tie at the bottom, and the PMOS row above it shares one NWell with an NWell tie along its top. Above both rows runs a channel of Metal4 tracks, one for each net, and every device terminal reaches its track through a vertical stub (Metal5 from the NMOS row, Metal3 from the PMOS row). The capacitors sit above the channel.
 
-The four 4 pF integrating capacitors form a 2x2 square with A and C on one diagonal and B and D on the other. A cross of Metal5 and TopMetal1 tied to vss runs between them, with strips of both metals outside the lower pair, where the upper pair's leads pass. The two Miller capacitors of the amplifier sit to the right.
+The four 10 pF integrating capacitors form a 2x2 array with A and C on one diagonal and B and D on the other. One MIM may not exceed 5625 um2, so each is drawn as two 57.7 um squares stacked 2 um apart, with the bottom plates joined on Metal5 and the top plates by four TopMetal1 straps, and `cells/integrator.sp` gives it as one 197 x 33.8 um device of the same area and perimeter, which netgen matches to the two halves. A cross of Metal5 and TopMetal1 tied to vss runs between them, with strips of both metals outside the lower pair, where the upper pair's leads pass. The two Miller capacitors of the amplifier (10.3 pF each, drawn as two halves the same way) sit to the right.
 
-Each channel's three switches sit below that channel's leads, between guard stubs of vss and vdd, and each plate's track runs between two vss tracks. The stubs of one device run side by side for about 40 um up to the channel, so x and every top plate keep a vss stub between themselves and any stub that moves: the early switch's stubs run gate, vss, top plate, vss, x, the late switch's gate, vss, bottom plate, vss, out, and the clamp's gate, vss, out, vss, x. The input pair is one 40-finger device interdigitated in groups of AABBBBAA around shared sources, so that both halves have the same centroid. Each matched pair of the mirrors and folding sources (xtop, xcp, xcn, xbot) stands side by side in the same orientation.
+Each channel's three switches sit below that channel's leads, between guard stubs of vss and vdd, and each plate's track runs between two vss tracks. The stubs of one device run side by side for about 40 um up to the channel, so x and every top plate keep a vss stub between themselves and any stub that moves: the early switch's stubs run gate, vss, top plate, vss, x, the late switch's gate, vss, bottom plate, vss, out, and the clamp's gate, vss, out, vss, x. The input pair is one 56-finger device interdigitated in groups of AABBBBAA around shared sources, so that both halves have the same centroid. Each matched pair of the mirrors and folding sources (xtop, xcp, xcn, xbot) stands side by side in the same orientation.
 
 ## Ports
 
@@ -29,7 +29,7 @@ Every port is labelled on its Metal4 track.
 
 `signoff/integrator.toml` holds the core's DRC, LVS and the row `core_settle` on the extracted netlist. `signoff extract signoff/integrator.toml integrator` runs LVS alone and writes `build/extracted/integrator.spice` in a few seconds. `python3 layout/coupling.py` prints the extracted capacitance between the plates of every two channels from that netlist.
 
-The bench `benches/core.sp` holds the extracted core with the bias cell, the output pin (500 ohm into 4 pF) and channel D's C3 sampling the output. The clamp, the reset and a 2 pF sampling capacitor on x are switched by the project's drivers behind level shifters. Channel A stays connected, and the sampling capacitor's bottom plate falls from 2.5 V to 0.5 V, which integrates a 1 V step onto CI. `benches/core_post.py` reads the output over 3 us after the switching edge and prints the last exit from the 1 mV band (`settle_us`), the error 1 us after the edge (`err_1us_mv`) and the step itself (`step_v`). It fails when the step is outside 1 V +/- 1%.
+The bench `benches/core.sp` holds the extracted core with the bias cell, the output pin (500 ohm into 4 pF) and channel D's C3 sampling the output. The clamp, the reset and a 5 pF sampling capacitor on x are switched by the project's drivers behind level shifters. Channel A stays connected, and the sampling capacitor's bottom plate falls from 2.5 V to 0.5 V, which integrates a 1 V step onto CI. `benches/core_post.py` reads the output over 3 us after the switching edge and prints the last exit from the 1 mV band (`settle_us`), the error 1 us after the edge (`err_1us_mv`) and the step itself (`step_v`). It fails when the step is outside 1 V +/- 1%.
 
 ## Results
 

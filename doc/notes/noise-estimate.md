@@ -28,3 +28,29 @@ From `signoff sim -j 3 --out build/model_before signoff/blume.toml model --sampl
 The estimate that the noise row used before, kT/C and the integrating samples only, read 3.39,
 2.84 and 3.95 uV/rtHz. OTA1's clamp term is 25 times the plan's guess because the island is
 3.5 times larger than guessed.
+
+## The change
+
+Every capacitor is scaled by 2.5 (CI = 10 pF, each drawn as two stacked halves since one MIM may
+not exceed 5625 um^2), with the DAC units so that a step stays 1 mV at the output. The amplifier
+runs its first stage at twice the current into twice the Miller capacitance (10.3 pF a side), so
+its sampled noise halves at the same unity-gain frequency, and its output stage at 1.5 times. The
+input pair is 280u/0.8u rather than twice the first cut's 200u/1.2u, which keeps gm/ID near 20
+with a 0.37 pF gate in place of 0.81 pF on X's island. The channel switches are twice as wide and
+the clamp switch 2.5 times, and the zero resistor is about 1.6 kohm. The sizes were worked
+through by a reviewer before the cells changed (`doc/design_review.rst`, rows 37 to 43).
+
+At tt (`signoff sim --out build/new_model signoff/blume.toml model --corner tt --samples 0`,
+schematic view with the new extracted core), each term in uV^2 a frame:
+
+| Term | Integrator | First design | New design |
+|---|---|---|---|
+| kT/C of C3D and D's DAC | INT1 | 891 | 359 |
+| OTA1 across CI, integrating | INT1 | 849 | 325 |
+| OTA1's clamp sample on X1's island | INT1 | 238 | 34 |
+| kT/C of C1, C2D and C4 | INT2 | 1033 | 415 |
+| OTA2 across CI, integrating | INT2 | 900 | 359 |
+| OTA2's clamp sample on X2's island | INT2 | 1739 | 616 |
+| X1's noise that C2D samples with V1 | INT2 | 688 | 311 |
+| X1's noise against CI1's (covariance) | both | 180 | 92 |
+| Density at 6 kHz (uV/rtHz) | | 4.36 | 2.69 |
