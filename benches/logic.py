@@ -148,7 +148,9 @@ def plant_params(residuals, steps_v, noise_v):
         }
     return {"channels": channels, "error_poly": [0.0], "settle1": 0.0, "settle2": 0.0,
             "memory1": 0.0, "memory2": 0.0, "coupling": 0.0, "comparator_offset": 0.0,
-            "comparator_noise": noise_v, "comparator_carry": 0.0}
+            "comparator_noise": noise_v, "comparator_carry": 0.0,
+            # The cases give their decision noise as the comparator's alone
+            "noise1": dict.fromkeys(CHANNELS, 0.0)}
 
 
 def noise_band(config):

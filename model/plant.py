@@ -10,6 +10,9 @@ class Plant:
 
     def __init__(self, params, seed):
         self.params = Params.from_dict(params)
+        missing = [c for c in CHANNELS if c not in self.params.noise1]
+        if missing:
+            raise ValueError(f"the plant's parameters give no INT1 noise for channel {', '.join(missing)}")
         self.model = Blume(self.params)
         self.random = np.random.default_rng(seed)
         self.sampled = {}

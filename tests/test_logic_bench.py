@@ -155,3 +155,14 @@ def test_skip_path():
     assert failed(logic.judge(case, record, CONFIG)) == []
     searched = {**record, "done_ps": 384031250, "decisions": [5] * 4, "codes": [58, 29, 24, 58]}
     assert failed(logic.judge(case, searched, CONFIG)) == ["codes kept", "cal_done time", "no search"]
+
+
+def test_the_cases_plant_runs_calibration_frames():
+    from model import plant
+    steps_v = [1e-3 * k for k in (0.0318, 0.0591, 0.154, 0.2694)]
+    unit = plant.Plant(logic.plant_params([1.5, -2.5, 0.5, 7.0], steps_v, 25e-6), seed=3)
+    for channel in range(4):
+        unit.p1(channel, 0, True, False)
+        unit.auto_zero(channel)
+        unit.p1(channel, 0, True, False)
+        assert unit.decide(channel) in (0, 1)

@@ -79,3 +79,22 @@ def test_plant_decides_by_the_ramp_and_needs_its_sample():
         for _ in range(8):
             unit.p1(channel, 0, True, False)
         assert unit.decide(channel) == expected
+
+
+def test_plant_refuses_parameters_without_ramp_noise():
+    params = ideal()
+    del params["noise1"]["c"]
+    with pytest.raises(ValueError, match="no INT1 noise for channel c"):
+        plant.Plant(params, seed=1)
+
+
+def test_plant_draws_each_channels_ramp_noise_in_calibration():
+    params = ideal()
+    params["noise1"] = {"a": 0.0, "b": 1e-8, "c": 0.0, "d": 0.0}
+    unit = plant.Plant(params, seed=5)
+    for _ in range(200):
+        unit.p1(0, 0, True, False)
+        unit.p1(1, 0, True, False)
+    assert unit.model.v1["a"] == 0.0
+    # Two hundred draws of 100 uV rms wander about 1.4 mV
+    assert 1e-5 < abs(unit.model.v1["b"]) < 1e-2

@@ -38,3 +38,16 @@ The same dummy costs a row, so the circuit is kept as it was. Its on-state capac
 ## Row
 
 The row `supply_offset` holds channel A's figure at the fast corner to the 5 mV/V target, and stays in `signoff/pending` while it is missed. On the circuit as drawn, `signoff sim signoff/blume.toml supply_charge --corner fast` (run `build/supply_kept`) printed 21.66 mV/V, from +5.16 steps at 3.0 V and -7.84 at 3.6 V, in 237 s of CPU. That is above the 5 mV/V target. The figure is the magnitude, and the signed value is printed beside it as `supply_offset_signed_mv_per_v`.
+
+## With the capacitors scaled for noise
+
+The noise redesign made every capacitor 2.5 times larger (`doc/notes/noise-estimate.md`) and left the flip-hold, DAC and branch switches as they were, so their charge, which carried the sensitivity, is divided by 2.5 at the output. The channel switches doubled and the clamp switch grew 2.5 times with CI. `signoff sim -j 2 --out build/new_supply signoff/blume.toml supply_charge --corner fast` on the tree of a1cf7f3 before CI (schematic with the extracted core) read:
+
+| Channel | 3.0 V (steps) | 3.6 V (steps) | mV/V |
+|---|---|---|---|
+| A | +3.26 (+933 aC) | +1.65 (+470 aC) | -2.70 |
+| B | +1.59 | +1.00 | -0.99 |
+| C | +0.68 | +0.55 | -0.21 |
+| D | +0.50 | +0.48 | -0.04 |
+
+Channel A's 2.70 mV/V meets the 5 mV/V target, so the row left `signoff/pending`. A step is now 2.5 times the charge it was, so the same 590 aC at 3.0 V would read 2.1 steps where it read 5.2. `make supply_split` was not run on the new sizes, so how the switch groups share the 2.70 mV/V is not measured; the design review's row 38 expects the clamp's share to stay as it was.
