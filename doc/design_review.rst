@@ -433,8 +433,8 @@ on the kit's models. Rows 37 to 43 are its findings.
        3.27 uV/rtHz at the fast corner, within the 4 uV/rtHz row but short of the 3.2 aim.
      - medium
      - The input pair is 280u/0.8u (28 fingers of the first cut's 10u), which keeps gm/ID near 20
-       with about 0.37 pF of gate, and the sizes are judged on the model bench's own noise
-       deck, which reads the island: 3.11 uV/rtHz at the fast corner before CI.
+       with a gate near the first cut's, and the sizes are judged on the model bench's own noise
+       deck, which reads the island (480 fF at tt): 3.11 uV/rtHz at the fast corner.
      - the model's ``noise`` row
    * - 38
      - The clamp switch grew with CI, so its charge per capacitor is unchanged, while every

@@ -153,7 +153,7 @@ def read_config(path):
     return {"name": data.get("name", path.stem), "rows": rows, "corners": corners}
 
 
-RESULT = re.compile(r"^(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>at most \S+|at least \S+|no limit)\) "
+RESULT = re.compile(r"^(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>at least \S+, at most \S+|at most \S+|at least \S+|no limit)\) "
                     r"at (?P<where>[^;]+)(?:;|$)")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>\w+) on the [^:]+: (?P<text>.*)$")
 
@@ -218,6 +218,8 @@ def view_of(figure, folder):
 
 
 def limit_of(row):
+    if "max" in row and "min" in row:
+        return "range", (float(row["min"]), float(row["max"]))
     if "max" in row:
         return "max", float(row["max"])
     if "min" in row:
@@ -275,12 +277,16 @@ def collect_rows(run, report, config):
             raise DatasheetError(f"report holds no figure for row {name}, though its text gives {text!r}")
         if abs(report["figures"][key] - result["value"]) > 1e-9 * max(1.0, abs(result["value"])):
             raise DatasheetError(f"row {name}: figure {report['figures'][key]} against {result['value']} in its text")
-        judged = result["limit_text"].split()
+        judged = result["limit_text"].replace(",", "").split()
         try:
-            same = (kind is None and judged == ["no", "limit"]) or \
-                (kind is not None and judged[:2] == ["at", "most" if kind == "max" else "least"]
-                 and float(judged[2]) == bound)
-        except ValueError:
+            if kind == "range":
+                same = judged[:2] == ["at", "least"] and judged[3:5] == ["at", "most"] and \
+                    (float(judged[2]), float(judged[5])) == bound
+            else:
+                same = (kind is None and judged == ["no", "limit"]) or \
+                    (kind is not None and judged[:2] == ["at", "most" if kind == "max" else "least"]
+                     and float(judged[2]) == bound)
+        except (ValueError, IndexError):
             same = False
         if not same:
             raise DatasheetError(f"row {name}: the run judged it {result['limit_text']!r}, the configuration "
@@ -295,7 +301,9 @@ def collect_rows(run, report, config):
         else:
             state = "missed"
         margin = None
-        if kind == "max":
+        if kind == "range":
+            margin = min(result["value"] - bound[0], bound[1] - result["value"])
+        elif kind == "max":
             margin = bound - result["value"]
         elif kind == "min":
             margin = result["value"] - bound
@@ -752,6 +760,8 @@ def status_text(row):
 def limit_text(row):
     if row["kind"] is None:
         return "none"
+    if row["kind"] == "range":
+        return f"{number(row['bound'][0])} to {number(row['bound'][1])} {row['unit']}".strip()
     return f"{'at most' if row['kind'] == 'max' else 'at least'} {number(row['bound'])} {row['unit']}".strip()
 
 

@@ -40,11 +40,13 @@ two commands do all the set-up:
 
 Other targets: `make model` runs the channel model at tt (its block simulations, then the
 calibration search co-simulated in Icarus, about 6 CPU minutes), `make signoff` runs both configurations whole, `make layout` draws and extracts the
-integrator core, `make layout_png` redraws `doc/integrator_layout.png`, `make gmid` sweeps the kit's
+integrator core and measures the coupling between its channels' plates (`make coupling` alone), `make layout_png` redraws `doc/integrator_layout.png`, `make gmid` sweeps the kit's
 gm/ID tables, `make comparator` runs the comparator's bench with its mismatch samples, `make
 crossings` runs each block's shortest bench at the crossings of the corner ranges
 (`doc/crossings.md`) and `make whole_pass` runs the calibration pass on the whole circuit at tt
-(`doc/notes/int1-half-check.md`). `make flow` takes the logic through the kit's OpenROAD flow (the `flow` bench, about 1.6 minutes on
+(`doc/notes/int1-half-check.md`). `make noise_check` checks OTA2's two CDS samples in a seeded
+transient at tt, about 14 CPU minutes (`MODEL_RUN=` names a model run whose terms it prints beside,
+`doc/notes/noise-transient.md`). `make flow` takes the logic through the kit's OpenROAD flow (the `flow` bench, about 1.6 minutes on
 2 cores) and `make logic_png` redraws `doc/logic_layout.png` from it. `make datasheet` writes
 `doc/datasheet.md` and its plots in `doc/datasheet/` from a sign-off run (`DATASHEET_RUN=`, default
 `build/signoff/blume`; give `COMMIT=` when the run records no commit). `bash .ci/run` is what CI runs.
@@ -57,45 +59,43 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-bb21f7b with an empty HOME, which ended SIGNOFF PASS for both configurations with the five planted
-faults caught, in 5337 s on 8 cores for the blume configuration; `crossings` is `make crossings`
-on the work tree before 86fd983's guards around out (`doc/crossings.md`). Model figures come from
+8b671b0 with an empty HOME (blume configuration RUN_VERDICT); `crossings` is `make crossings` (`doc/crossings.md`). Model figures come from
 block simulations of the same corner and sample. `doc/datasheet.md` gives every row with its
 margin, view and run folder, generated from the same run.
 
 | Row | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
-| cal_offset | worst channel's output offset after calibration, search co-simulated (model) | 2 mV | 0.38 mV | 0.67 mV | 0.32 mV | CI |
-| cal_offset_mismatch | the same, 10 samples at tt (model) | 2 mV | 0.17 to 1.12 mV | | | CI |
-| pretrim_offset (stretch) | worst channel's output offset before calibration (model) | printed | 3.50 mV | 0.17 mV | 8.31 mV | CI |
-| pretrim_offset_mismatch (stretch) | the same, 10 samples at tt (model) | printed | 1.34 to 5.81 mV | | | CI |
+| cal_offset | worst channel's output offset after calibration, search co-simulated with ramp and comparator noise (model) | 2 mV | 0.39 mV | 0.47 mV | 0.65 mV | CI |
+| cal_offset_mismatch | the same, 10 samples at tt (model) | 2 mV | 0.26 to 1.12 mV | | | CI |
+| pretrim_offset (stretch) | worst channel's output offset before calibration (model) | printed | 1.12 mV | 1.04 mV | 1.39 mV | CI |
+| pretrim_offset_mismatch (stretch) | the same, 10 samples at tt (model) | printed | 0.36 to 2.26 mV | | | CI |
 | cal_time | reset release to `cal_done`, logic in Icarus (model) | 500 us | 384.0 us | 384.0 us | 384.0 us | CI |
 | cal_time_mismatch | the same, 10 samples at tt | 500 us | 384.0 us in every sample | | | CI |
-| crosstalk | B's output at 1 kHz against A's, coupling floor 0.17 fF (model) | -55 dB | -83.7 dB | -83.8 dB | -83.0 dB | CI |
+| crosstalk | B's output at 1 kHz against A's, 1.53 fF between the plates from the drawn core (model) | -55 dB | -74.8 dB | -75.9 dB | -73.5 dB | CI |
 | crosstalk_stretch | the same | -65 dB | met | met | met | CI |
-| noise | output density at channel D's centre, estimate (model) | 4 uV/rtHz | 3.39 | 2.84 | 3.95 | CI |
-| noise_stretch | the same | 3 uV/rtHz | missed | met | missed | CI |
-| thd | worst channel at its centre, 2 Vpp output (model) | -50 dB | -63.2 dB | -61.3 dB | -63.1 dB | CI |
-| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.078 dB | | | CI |
-| function | the same at every corner | 1.0 dB | 0.078 dB | 0.089 dB | 0.120 dB | CI |
-| step_centre (own) | worst fitted centre error | 3 % | 0.58 % | 0.81 % | 0.58 % | CI |
-| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.40 % | 0.30 % | 0.72 % | CI |
-| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.47 % | 0.41 % | 0.51 % | CI |
-| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.11 step | 0.17 step | 0.31 step | CI |
-| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.240 us | 0.327 us | 0.195 us | CI |
-| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.304 us | 0.397 us | 0.234 us | CI |
-| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -104.1 dB | -103.3 dB | -104.9 dB | CI |
-| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -107.0 dB | -106.1 dB | -107.9 dB | CI |
-| core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.330 us | 0.430 us | 0.252 us | CI (integrator) |
+| noise | output density at channel D's centre, both CDS samples of each amplifier (model) | 4 uV/rtHz | 2.69 | 2.28 | 3.11 | CI |
+| noise_stretch | the same | 3 uV/rtHz | met | met | missed | CI |
+| thd | worst channel at its centre, 2 Vpp output peak to peak (model) | -50 dB | -64.4 dB | -62.8 dB | -65.0 dB | CI |
+| function_typ | worst gain error at the nominal centre | 0.5 dB (tt) | 0.058 dB | | | CI |
+| function | the same at every corner | 1.0 dB | 0.058 dB | 0.064 dB | 0.070 dB | CI |
+| step_centre (own) | worst fitted centre error | 3 % | 0.31 % | 0.42 % | 0.29 % | CI |
+| step_bandwidth (own) | worst fitted bandwidth error | 10 % | 0.19 % | 0.09 % | 0.40 % | CI |
+| agreement | channel D's step over 16 frames, model against transistors, worst difference against the peak | 2 % | 0.31 % | 0.26 % | 0.35 % | CI |
+| charge_agreement (own) | INT1's normal-mode charge, model against transistors, worst channel | 0.5 step | 0.08 step | 0.11 step | 0.17 step | CI |
+| settle_int1 | INT1 to 0.1 % of a 1 V step | 1 us | 0.229 us | 0.318 us | 0.169 us | CI |
+| settle_int2 | INT2 to 0.1 % of a 1 V step | 1 us | 0.253 us | 0.340 us | 0.207 us | CI |
+| memory_int1 (own) | channel A carried into B, INT1 | -91 dB | -96.5 dB | -95.7 dB | -97.4 dB | CI |
+| memory_int2 (own) | channel A carried into B, INT2 | -85 dB | -98.9 dB | -98.1 dB | -99.8 dB | CI |
+| core_settle | extracted core alone, 0.1 % of 1 V | 1 us | 0.280 us | 0.373 us | 0.235 us | CI (integrator) |
 | cal_sign | right sign of a one-step residual, both polarities | 1 | 1 (8 of 8) | 1 (8 of 8) | 1 (8 of 8) | CI |
 | cal_sign_mismatch | the same, 5 samples at tt, one pass each with both signs | 1 | 1 in every sample | | | CI |
 | comparator_reads (own) | right reads of 12 | 12 | 12 | 12 | 12 | CI |
 | comparator_reads_mismatch (own) | the same, 10 samples at tt | 12 | 12 in every sample | | | CI |
-| comparator_offset_hot_low (own) | offset referred to V1 at ff, 3.0 V, 85 C, logic supply 1.08 V | +/-30 uV | | | 99.2 uV, missed | `make crossings` |
-| supply_offset (own) | channel A's calibration residual against the supply, 3.0 to 3.6 V at ff, 85 C (INT1 half) | 5 mV/V | | | 21.66 mV/V, missed | CI (a86e8a5) |
-| stability | worst phase margin | 60 deg | 69.9 deg | 68.3 deg | 69.5 deg | CI |
+| comparator_offset_hot_low (own) | offset referred to V1 at ff, 3.0 V, 85 C, logic supply 1.08 V | +/-30 uV | | | 99.2 uV, missed | CI |
+| supply_offset (own) | channel A's calibration residual against the supply, 3.0 to 3.6 V at ff, 85 C (INT1 half) | 5 mV/V | | | 2.70 mV/V | CI |
+| stability | worst phase margin | 60 deg | 76.7 deg | 74.5 deg | 77.0 deg | CI |
 | startup | bias within 2 % after a 1 us ramp (1 ms: 0) | 20 us | 0.50 us | 0.54 us | 0.50 us | CI |
-| supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.468 mA | 0.414 mA | 0.538 mA | CI |
+| supply_current | average at 3.3 V, 27 C, each process corner | 1.2 mA | 0.752 mA | 0.664 mA | 0.864 mA | CI |
 | powerup (own) | reset and clamp taps safe with the 1.2 V supply late, then failed (1 us and 1 ms ramps) | 2.7 V | 3.3 V | 3.0 V | 3.6 V | CI |
 | logic_reset | output bits unknown at a clock edge with reset released, after reset at power-up, in calibration and in normal operation (Icarus) | 0 | 0 | | | CI |
 | logic_failures | failed checks of the search testbench's 39 cases around the model (Icarus) | 0 | 0 | | | CI |
@@ -113,27 +113,28 @@ before and after calibration with the code that the search chose. A step is 1 mV
 
 | Channel | Corner | step: charge (steps) | model: charge (steps) | cal_pass: residual (steps) | model: before (mV) | model: after (mV) | code | model: mode difference (steps) |
 |---|---|---|---|---|---|---|---|---|
-| A | tt | -3.40 | -3.50 | -3.12 | -3.50 | +0.08 | 19 (+3.5) | -0.24 |
-| B | tt | -1.86 | -1.90 | -1.73 | -1.90 | -0.38 | 17 (+1.5) | -0.11 |
-| C | tt | -0.74 | -0.75 | -0.71 | -0.75 | -0.24 | 16 (+0.5) | -0.01 |
-| D | tt | -0.30 | -0.31 | -0.31 | -0.31 | +0.20 | 16 (+0.5) | +0.01 |
-| A | slow | +0.17 | -0.00 | +0.12 | -0.00 | -0.52 | 48 (-0.5) | -0.05 |
-| B | slow | -0.08 | -0.17 | -0.10 | -0.17 | -0.67 | 48 (-0.5) | -0.03 |
-| C | slow | -0.14 | -0.17 | -0.15 | -0.17 | +0.33 | 16 (+0.5) | -0.00 |
-| D | slow | -0.03 | -0.04 | -0.04 | -0.04 | +0.46 | 16 (+0.5) | +0.00 |
-| A | fast | -8.00 | -8.31 | -7.79 | -8.31 | +0.32 | 24 (+8.5) | -0.33 |
-| B | fast | -4.18 | -4.34 | -4.09 | -4.34 | +0.20 | 20 (+4.5) | -0.17 |
-| C | fast | -1.55 | -1.58 | -1.53 | -1.58 | -0.08 | 17 (+1.5) | -0.03 |
-| D | fast | -0.69 | -0.70 | -0.69 | -0.70 | -0.20 | 16 (+0.5) | +0.01 |
+| A | tt | +1.20 | +1.12 | +1.43 | +1.12 | -0.39 | 49 (-1.5) | -0.23 |
+| B | tt | +0.64 | +0.61 | +0.75 | +0.61 | +0.11 | 48 (-0.5) | -0.09 |
+| C | tt | +0.33 | +0.32 | +0.36 | +0.32 | -0.18 | 48 (-0.5) | -0.02 |
+| D | tt | +0.29 | +0.28 | +0.30 | +0.28 | -0.22 | 48 (-0.5) | -0.00 |
+| A | slow | +1.16 | +1.04 | +1.19 | +1.04 | -0.47 | 49 (-1.5) | -0.09 |
+| B | slow | +0.54 | +0.49 | +0.56 | +0.49 | -0.02 | 48 (-0.5) | -0.04 |
+| C | slow | +0.22 | +0.20 | +0.22 | +0.20 | -0.30 | 48 (-0.5) | -0.00 |
+| D | slow | +0.18 | +0.16 | +0.17 | +0.16 | -0.34 | 48 (-0.5) | -0.00 |
+| A | fast | +1.57 | +1.39 | +1.78 | +1.39 | -0.11 | 49 (-1.5) | -0.26 |
+| B | fast | +0.94 | +0.85 | +1.07 | +0.85 | -0.65 | 49 (-1.5) | -0.14 |
+| C | fast | +0.54 | +0.51 | +0.58 | +0.51 | +0.01 | 48 (-0.5) | -0.03 |
+| D | fast | +0.49 | +0.48 | +0.49 | +0.48 | -0.03 | 48 (-0.5) | -0.00 |
 
-The per-channel table is from CI on bb21f7b. The model reads channel A's normal-mode charge 0.31
-step above the transistors' at the fast corner, within `charge_agreement`'s 0.5 step: its C3 share
-now comes from the flip deck, and its residual run still reads 3 to 4% more charge than the step
-runs (`doc/notes/c3-top-plate.md`).
-The normal-mode charge and the calibration-mode residual differ by at most 0.28 step on the
-transistors (channel A at tt), normal operation the larger on channels A and B at tt and fast, so a channel calibrated in one
-mode keeps well within the 2 mV row in the other. Every offset before calibration lies inside the
-trim range of +/-15.5 steps, the largest 8.3 mV on channel A at the fast corner.
+The per-channel table is from CI on 8b671b0. The model reads channel A's normal-mode charge 0.17
+step below the transistors' at the fast corner, within `charge_agreement`'s 0.5 step
+(`doc/notes/c3-top-plate.md`). The normal-mode charge and the calibration-mode residual differ by
+at most 0.34 step on the transistors (channel A at fast), so a channel calibrated in one mode
+keeps well within the 2 mV row in the other. With the capacitors 2.5 times larger every switch
+charge is a smaller share of a step, and every offset before calibration is within 1.4 mV at the
+corners and 2.3 mV in the mismatch samples, well inside the trim range of +/-15.5 steps. The search
+sees each channel's own ramp noise (11.7 uV a frame on A, 26.8 uV on D at tt), so its code can
+end a half step from the nearest, as on channel A (-1.5 steps for +1.12 mV).
 
 The crossings of the corner ranges, run once outside CI, are in `doc/crossings.md`; every block
 met its row there. The integrator core's layout is described in `doc/integrator_layout.md`.
@@ -142,12 +143,10 @@ The comparator's offset at ff, 3.0 V and 85 C is 99 uV. Returning its reset legs
 of the VAG twin brought it to -0.96 uV in CI on a86e8a5, but stopped one model run there, so the
 change was taken out and the row `comparator_offset_hot_low` is pending
 (`doc/notes/comparator-hot.md`). The calibration residual moves with the supply: at the fast
-corner channel A reads +5.16 steps at 3.0 V and -7.84 at 3.6 V, 21.66 mV of output offset per
-volt, so a part calibrated at one supply keeps that change when the supply moves afterwards
-(`supply_charge` bench, row `supply_offset`, pending while it misses 5 mV/V). The split by
-switch group and a dummy that would bring it to 2.70 mV/V, not yet taken in because it moved
-channel A's centre by 3.5%, are in `doc/notes/supply-offset.md`. `make supply_split` runs the
-split once, outside CI.
+corner channel A reads +3.26 steps at 3.0 V and +1.65 at 3.6 V, 2.70 mV of output offset per
+volt (`supply_charge` bench, row `supply_offset`), so a part calibrated at one supply keeps that
+change when the supply moves afterwards. On the first design, with 4 pF capacitors, it was 21.66
+mV/V (`doc/notes/supply-offset.md`).
 
 ![Step response of the four channels at tt](doc/step_tt.png)
 

@@ -33,16 +33,14 @@ The bench `benches/core.sp` holds the extracted core with the bias cell, the out
 
 ## Results
 
-The figures below come from `signoff run signoff/integrator.toml` in the CI run on a clean clone of 86fd983, on the extracted core (Magic, capacitance only).
+The figures below come from `signoff run signoff/integrator.toml` in the CI run on a clean clone of 8b671b0, on the extracted core (Magic, capacitance only), with the capacitors 2.5 times those of the first cut (`doc/notes/noise-estimate.md`).
 
 | Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
 |---|---|---|---|
 | DRC (kit's KLayout deck, density and antennas not run) | 0 errors | | |
 | LVS (Magic and netgen) | match | | |
-| `core.settle_us`, limit 1 us | 0.330 | 0.430 | 0.252 |
-| `core.err_1us_mv` | 0.019 | 0.017 | 0.016 |
-| `core.step_v` | 1.000 | 1.001 | 1.000 |
+| `core.settle_us`, limit 1 us | 0.280 | 0.373 | 0.235 |
 
-The extracted netlist holds no capacitance between the plates of two different channels, so `layout/coupling.py` prints 0.000 fF for every pair. Each capacitor carries 21 to 27 fF between its own two plates beside the cap_cmim device. No mismatch run was simulated on the core. The crossings of the corner ranges are in `doc/crossings.md`.
+On the first cut (4 pF) the same bench read 0.330, 0.430 and 0.252 us. The extracted netlist holds almost no capacitance between the plates of two different channels, because the extractor's fringe ends at the shields; `make layout` measures that coupling with a field solve across the shields (`doc/notes/coupling.md`). No mismatch run was simulated on the core. The crossings of the corner ranges are in `doc/crossings.md`.
 
-The clamp's gate stubs first ran beside its x stub, which put 9 fC into every channel's capacitor each frame. Without the guard stubs, x then still took 7.7 fF from out and 5.5 fF from the reset line, and each top plate about 5 fF from each gate line of its early switch. Out to x is a loss that the clamp discharges every slot, and it cost every channel 0.6 dB of centre gain in the whole circuit (`doc/notes/centre-gain.md`). With the guards, out couples 0.95 fF to x, the reset lines 0.1 fF, and each early switch's gate lines 0.17 and 0.25 fF to its top plate. The late switches' and the clamp's gate lines first coupled 5.7 fF each to out against 3.0 fF for their complements, which left about 0.9 fC in every channel each slot; with out between vss stubs they couple 0.19 to 0.28 fF, and each bottom plate 0.8 fF to out instead of 8.6 fF. x carries 117 fF, out 77 fF and each top plate about 51 fF to vss, which the core's settling absorbs. For the whole-circuit benches, `layout/merge_fingers.py` joins the extraction's 104 transistors (one for each finger) into the schematic's 47 devices with the same total widths, junction areas and finger counts, and keeps every extracted capacitor; `make layout` writes that netlist, and `signoff/blume.toml` names it as the integrator's extraction.
+The guards below were drawn on the first cut and kept at the new sizes; their figures are of the first cut. The clamp's gate stubs first ran beside its x stub, which put 9 fC into every channel's capacitor each frame. Without the guard stubs, x then still took 7.7 fF from out and 5.5 fF from the reset line, and each top plate about 5 fF from each gate line of its early switch. Out to x is a loss that the clamp discharges every slot, and it cost every channel 0.6 dB of centre gain in the whole circuit (`doc/notes/centre-gain.md`). With the guards, out couples 0.95 fF to x, the reset lines 0.1 fF, and each early switch's gate lines 0.17 and 0.25 fF to its top plate. The late switches' and the clamp's gate lines first coupled 5.7 fF each to out against 3.0 fF for their complements, which left about 0.9 fC in every channel each slot; with out between vss stubs they couple 0.19 to 0.28 fF, and each bottom plate 0.8 fF to out instead of 8.6 fF. x carries 117 fF, out 77 fF and each top plate about 51 fF to vss, which the core's settling absorbs. For the whole-circuit benches, `layout/merge_fingers.py` joins the extraction's 104 transistors (one for each finger) into the schematic's 47 devices with the same total widths, junction areas and finger counts, and keeps every extracted capacitor; `make layout` writes that netlist, and `signoff/blume.toml` names it as the integrator's extraction.

@@ -40,17 +40,24 @@ with a 0.37 pF gate in place of 0.81 pF on X's island. The channel switches are 
 the clamp switch 2.5 times, and the zero resistor is about 1.6 kohm. The sizes were worked
 through by a reviewer before the cells changed (`doc/design_review.rst`, rows 37 to 43).
 
-At tt (`signoff sim --out build/new_model signoff/blume.toml model --corner tt --samples 0`,
-schematic view with the new extracted core), each term in uV^2 a frame:
+In the CI run on a clean clone of 8b671b0 (the `model` bench, schematic view with the new
+extracted core), each term in uV^2 a frame:
 
-| Term | Integrator | First design | New design |
-|---|---|---|---|
-| kT/C of C3D and D's DAC | INT1 | 891 | 359 |
-| OTA1 across CI, integrating | INT1 | 849 | 325 |
-| OTA1's clamp sample on X1's island | INT1 | 238 | 34 |
-| kT/C of C1, C2D and C4 | INT2 | 1033 | 415 |
-| OTA2 across CI, integrating | INT2 | 900 | 359 |
-| OTA2's clamp sample on X2's island | INT2 | 1739 | 616 |
-| X1's noise that C2D samples with V1 | INT2 | 688 | 311 |
-| X1's noise against CI1's (covariance) | both | 180 | 92 |
-| Density at 6 kHz (uV/rtHz) | | 4.36 | 2.69 |
+| Term | Integrator | tt | slow | fast |
+|---|---|---|---|---|
+| kT/C of C3D and D's DAC | INT1 | 359 | 245 | 496 |
+| OTA1 across CI, integrating | INT1 | 325 | 234 | 434 |
+| OTA1's clamp sample on X1's island | INT1 | 34 | 22 | 50 |
+| kT/C of C1, C2D and C4 | INT2 | 415 | 293 | 550 |
+| OTA2 across CI, integrating | INT2 | 359 | 262 | 475 |
+| OTA2's clamp sample on X2's island | INT2 | 616 | 458 | 812 |
+| X1's noise that C2D samples with V1 | INT2 | 311 | 230 | 410 |
+| X1's noise against CI1's (covariance) | both | 92 | 68 | 121 |
+| Density at 6 kHz (uV/rtHz) | | 2.69 | 2.28 | 3.11 |
+| The first design's density | | 4.36 | 3.68 | 5.08 |
+
+The fast corner meets the 4 uV/rtHz row with 22% of margin and the 3.2 uV/rtHz aim, and misses the
+3 uV/rtHz stretch by 0.11. In the ten mismatch samples at tt the density is 2.66 to 2.74 uV/rtHz.
+X's island reads 480 fF at tt (459 fF on the first design): the shorter input pair keeps its gate near the first cut's, and the wider switches add the rest, so at 10 pF the island is a smaller share of CI. The seeded transient
+of `make noise_check` (`doc/notes/noise-transient.md`) shows that the amplifier's own noise moves
+a smaller island than the AC read gives, so the clamp terms here are on the high side.
