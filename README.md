@@ -59,7 +59,10 @@ passives; fast is ff, 3.6 V, 85 C with best-case passives. Only a last line of `
 `signoff run` is a sign-off; what is missed or not built stands in `signoff/pending`.
 
 The runs behind the figures: `CI` is `signoff run` inside `.ci/run` on a clean clone of commit
-8b671b0 with an empty HOME (blume configuration RUN_VERDICT); `crossings` is `make crossings` (`doc/crossings.md`). Model figures come from
+d1084ca with an empty HOME, which ended SIGNOFF PASS for the integrator and SIGNOFF OPEN for the
+blume configuration (every row met but the pending `comparator_offset_hot_low`, the five planted
+faults caught), in 4281 s on 8 cores for the blume configuration; `crossings` is `make crossings`
+(`doc/crossings.md`). Model figures come from
 block simulations of the same corner and sample. `doc/datasheet.md` gives every row with its
 margin, view and run folder, generated from the same run.
 
@@ -104,7 +107,7 @@ margin, view and run folder, generated from the same run.
 | flow_slack_fast | worst setup or hold slack at the fast corner, 5% derate | 0 ns | 0.101 ns (hold) | | | CI |
 
 The planted fault that exchanges the trim bus's references turned `cal_offset` from met to
-failed at every corner (19.4, 15.9 and 24.2 mV at tt, slow and fast, against 0.38, 0.67 and 0.32 mV): every DAC then adds to the residual, and the search ends at the largest code.
+failed at every corner (16.72, 16.66 and 17.01 mV at tt, slow and fast, against 0.39, 0.47 and 0.65 mV): every DAC then adds to the residual, and the search ends at the largest code.
 
 Each channel at each corner, all from CI: INT1's charge a frame in normal operation at zero trim
 and no signal, from the transistors (`step`) and from the model's block runs, beside the
@@ -126,7 +129,7 @@ before and after calibration with the code that the search chose. A step is 1 mV
 | C | fast | +0.54 | +0.51 | +0.58 | +0.51 | +0.01 | 48 (-0.5) | -0.03 |
 | D | fast | +0.49 | +0.48 | +0.49 | +0.48 | -0.03 | 48 (-0.5) | -0.00 |
 
-The per-channel table is from CI on 8b671b0. The model reads channel A's normal-mode charge 0.17
+The per-channel table is from CI on d1084ca. The model reads channel A's normal-mode charge 0.17
 step below the transistors' at the fast corner, within `charge_agreement`'s 0.5 step
 (`doc/notes/c3-top-plate.md`). The normal-mode charge and the calibration-mode residual differ by
 at most 0.34 step on the transistors (channel A at fast), so a channel calibrated in one mode
@@ -220,12 +223,12 @@ skip path. Each channel's code must be the search code that leaves the least res
 neighbour where the residual lies within 4 sigma of the decision noise of their boundary, and
 `cal_done` must rise 384.03 us after reset release (16.03 us on the skip path). The planted fault
 `tests/faults/half_unit_with_sign.patch` sets the half unit with the sign, and turned `failures`
-from 0 to 42 (22 of the 39 cases) in CI on bb21f7b.
+from 0 to 42 (22 of the 39 cases) in CI on bb21f7b and to 42 again on d1084ca.
 
 The `flow` bench (`flow/run.py`) runs the kit's stock OpenROAD flow with the slow and fast corners,
 a 62.5 ns clock and a 5% derate, then times the routed block at each corner alone.
 
-| Figure (`flow` bench, CI on bb21f7b) | Slow | Fast |
+| Figure (`flow` bench, CI on d1084ca) | Slow | Fast |
 |---|---|---|
 | Setup slack | 18.27 ns | 19.76 ns |
 | Hold slack | 0.31 ns | 0.10 ns |
@@ -279,20 +282,16 @@ whole-circuit run costs about 7 s of CPU a simulated microsecond, nearly all of 
 clock periods of each slot that hold switch edges. The trials of settings that were made to
 lower it are in `doc/notes/simulation-cost.md`.
 
-A run of the `model` bench took 318 to 337 s of CPU in CI, against a target of 2 minutes. Its two
-residual runs (the whole circuit for 15.6 us and the INT1 half for 14.7 us) took 284 s of CPU
-together at tt on a development run, and the block decks and the co-simulation the rest. In the CI run on bb21f7b the
-blume configuration took 5337 s on 8 cores, `.ci/run` 90 minutes, and `times` gave 614 CPU
-minutes for all of `.ci/run` (611.6 user, 2.4 system). Its ngspice runs took the same Newton
-iterations as on b92c079 (482 CPU minutes, 4158 s), about 25% more time each (the step run at
-tt 1704 s against 1393 s), so the machine was slower that day; the logic bench (43 s of CPU in
-Icarus) and the flow (217 s on 2 cores) add under 10 minutes. In CI on a86e8a5, with
-one pass a mismatch sample of `cal_pass` and the `supply_charge` bench added, the ngspice runs took
-6.72 million Newton iterations against 7.76 million, the blume configuration 4563 s, `.ci/run` 78
-minutes and `times` 521 CPU minutes; that run failed on one model sample with a comparator change
-since taken out (`doc/notes/comparator-hot.md`). The budget of 240 CPU
-minutes and the 30 minutes that the specification aims at are missed, and `ci-cpu-budget` in
-`signoff/pending` says so.
+A run of the `model` bench takes about 7 CPU minutes, two thirds of it its two residual runs (the
+whole circuit for 15.6 us and the INT1 half for 14.7 us); its noise deck, ten `.noise` analyses of
+seven amplifier loops, takes 5 s because each starts Newton's method from the OTA deck's
+operating point. In CI on d1084ca, with the capacitors 2.5 times larger, the blume configuration
+took 4281 s on 8 cores, `.ci/run` 73 minutes, and `times` gave 488 CPU minutes for all of
+`.ci/run` (485.8 user, 2.4 system), against 495 CPU minutes and 82 minutes on aa242b6. In that run
+the step run at tt took 1531 s of analysis (300 000 Newton iterations) and each pass of `cal_pass`
+at tt about 1050 s (214 000), on a machine shared by eight runs at once. The budget of 240 CPU minutes and the 30
+minutes that the specification aims at are missed, and `ci-cpu-budget` in `signoff/pending` says
+so.
 
 ## Layout of the project
 

@@ -33,7 +33,7 @@ The bench `benches/core.sp` holds the extracted core with the bias cell, the out
 
 ## Results
 
-The figures below come from `signoff run signoff/integrator.toml` in the CI run on a clean clone of 8b671b0, on the extracted core (Magic, capacitance only), with the capacitors 2.5 times those of the first cut (`doc/notes/noise-estimate.md`).
+The figures below come from `signoff run signoff/integrator.toml` in the CI run on a clean clone of d1084ca, on the extracted core (Magic, capacitance only), with the capacitors 2.5 times those of the first cut (`doc/notes/noise-estimate.md`).
 
 | Check or figure | tt (3.3 V, 27 C) | slow (ss, 3.0 V, -40 C) | fast (ff, 3.6 V, 85 C) |
 |---|---|---|---|

@@ -20,7 +20,7 @@ The passivation ends at 15.03 um, and air is assumed above it, as in the ITF fil
 
 ## Results
 
-On the core as drawn now, with each 10 pF capacitor two stacked 57.7 um halves, from `make layout` in the CI run on a clean clone of 8b671b0 (typical ITF stack, Magic 8.3.629, a 126 um halo):
+On the core as drawn now, with each 10 pF capacitor two stacked 57.7 um halves, from `make layout` in the CI run on a clean clone of d1084ca (typical ITF stack, Magic 8.3.629, a 126 um halo):
 
 | Pair | Gap | Magic (fF) | Field solve (fF) | Without shield (fF) | Field solve / CI |
 |---|---|---|---|---|---|

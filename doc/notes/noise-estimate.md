@@ -40,7 +40,7 @@ with a 0.37 pF gate in place of 0.81 pF on X's island. The channel switches are 
 the clamp switch 2.5 times, and the zero resistor is about 1.6 kohm. The sizes were worked
 through by a reviewer before the cells changed (`doc/design_review.rst`, rows 37 to 43).
 
-In the CI run on a clean clone of 8b671b0 (the `model` bench, schematic view with the new
+In the CI run on a clean clone of d1084ca (the `model` bench, schematic view with the new
 extracted core), each term in uV^2 a frame:
 
 | Term | Integrator | tt | slow | fast |

@@ -76,3 +76,17 @@ The second command prints a finished run again without simulating. A missing or 
 ## Against the model's terms
 
 `make noise_check MODEL_RUN=build/model_before/spec/model/tt` ran the same transient (400 slots, seed 1, 847 s of CPU) beside the model bench's terms of the first design at tt (`signoff sim -j 3 --out build/model_before signoff/blume.toml model --samples 0`). The model carries 1739 uV^2 for the clamp sample and 900 uV^2 for the integrating sample, 2639 uV^2 in all, against 2463 uV^2 from this bench's `.noise` of every device, and the transient's 1104 uV^2 of the injected source alone is 0.418 of the model's sum. The integrating terms agree (900 against 913). The clamp terms differ by the island's capacitance. The model reads X's island with the clamp open and a current into X (459 fF beside C1, C2D and C4), which is the capacitance that a noise voltage at X meets when the amplifier's inputs do not move with it, as for the clamp switch's own noise. A source in series with the amplifier's input moves the input pair's gate and source together, so part of the gate's charge stays put, and this bench's `.ac` read of 276 fF and the transient's fit of 0.579 +/- 0.021 for the island's share both see that smaller island. The model's clamp term is therefore high by about (2.477/2.294)^2, 17%, for the amplifier's own share, which is the conservative side.
+
+## On the design with 10 pF capacitors
+
+`make noise_check MODEL_RUN=<clone>/build/signoff/blume/spec/model/tt` ran again on the tree of d1084ca (the capacitors 2.5 times larger, the amplifiers' first stage doubled), beside the model bench's terms from CI on d1084ca at tt. 400 slots, seed 1, 858 s of CPU.
+
+| Variance a slot on CI (uV^2) | Clamp | Integrating | Sum | Measured over sum |
+|---|---|---|---|---|
+| Transient, measured | 249 | 143 | 376 +/- 27 | |
+| Source through the loops' gains | 241 | 149 | 390 | 0.96 +/- 0.07 |
+| `.noise`, the OTA's own devices | 457 | 219 | 676 | 0.56 +/- 0.04 |
+| `.noise`, every device | 589 | 351 | 941 | 0.40 +/- 0.03 |
+| The model run's terms | 616 | 359 | 975 | 0.39 +/- 0.03 |
+
+The transient again agrees with the injected source through the loops' gains within its standard error. The island's share of CI reads 0.533 from `.ac` (Cp 294 fF beside C1, C2D and C4 of 5.04 pF) and 0.516 +/- 0.020 fitted to the slots. The model's clamp term, with the island of the AC read with the clamp open (480 fF), is 5% above this bench's `.noise` of every device, and its integrating term 2% above, so the model's sum of OTA2's two samples is 4% on the high side of `.noise`.
