@@ -151,6 +151,9 @@ volt (`supply_charge` bench, row `supply_offset`), so a part calibrated at one s
 change when the supply moves afterwards. On the first design, with 4 pF capacitors, it was 21.66
 mV/V (`doc/notes/supply-offset.md`).
 
+The plot below is the `step` bench's run at tt in CI on d1084ca (`tools/plot_step.py` on its
+`step_samples.csv`).
+
 ![Step response of the four channels at tt](doc/step_tt.png)
 
 ## What changed in this cut
