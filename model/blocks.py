@@ -556,6 +556,12 @@ def noise_deck(runner, netlist_text, units, start):
     def cap(name, top, bottom, size):
         return f"{name} {top} {bottom} cap_cmim w={size[0]} l={size[1]}"
 
+    def x2_loads(tag, x, out):
+        # C1, C2D and C4 on X2 with its wire, and the pin on the output
+        return [cap(f"xc1{tag}", x, "vag", (w1, l1)), cap(f"xc2{tag}", x, "vag", c2[ROW_CHANNEL]),
+                cap(f"xc4{tag}", x, "vag", (w4, l4)), f"cwx{tag} {x} 0 {WIRE_F:g}",
+                f"rpin{tag} {out} pin{tag} 500 noisy=0", f"cpin{tag} pin{tag} 0 4p"]
+
     def open_switches(x, closed=None):
         # Load X with the open near-plate switches of the other channels
         return [f"xoff{k}_{x} {x} vag 0 vdd vdd 0 {channel_switch[k]}" for k in CHANNELS if k != closed]
@@ -597,22 +603,14 @@ def noise_deck(runner, netlist_text, units, start):
                   cap(f"xci2{c}", f"cx2{c}", f"cy2{c}", ci[c]),
                   f"xsv2{c} cy2{c} a2b{c} vdd 0 vdd 0 {output_switch[c]}",
                   f"rdc2{c} a2b{c} x2{c} {NOISE_DC_FEEDBACK_OHM:g} noisy=0",
-                  cap(f"xc12{c}", f"x2{c}", "vag", (w1, l1)),
-                  cap(f"xc22{c}", f"x2{c}", "vag", c2[c]),
-                  cap(f"xc42{c}", f"x2{c}", "vag", (w4, l4)),
-                  f"cwx2{c} x2{c} 0 {WIRE_F:g}",
-                  f"rpin2{c} a2b{c} pin2{c} 500 noisy=0", f"cpin2{c} pin2{c} 0 4p",
+                  *x2_loads(f"2{c}", f"x2{c}", f"a2b{c}"),
                   cap(f"xc32{c}", f"a2b{c}", "vag", c3[c]),
                   f"cwo2{c} a2b{c} 0 {WIRE_F:g}",
                   f"* Channel {c.upper()}: OTA2 clamped through the clamp switch, X2's island with C1, C2, C4",
                   f"vink{c} inpk{c} 0 dc {vag} ac 1",
                   _ota_line(f"xotak{c}", ports, f"inpk{c}", f"xk{c}", f"ok{c}"),
                   f"xclk{c} ok{c} xk{c} vdd 0 vdd 0 {clamp_switch}",
-                  cap(f"xc1k{c}", f"xk{c}", "vag", (w1, l1)),
-                  cap(f"xc2k{c}", f"xk{c}", "vag", c2[c]),
-                  cap(f"xc4k{c}", f"xk{c}", "vag", (w4, l4)),
-                  f"cwxk{c} xk{c} 0 {WIRE_F:g}",
-                  f"rpink{c} ok{c} pink{c} 500 noisy=0", f"cpink{c} pink{c} 0 4p",
+                  *x2_loads(f"k{c}", f"xk{c}", f"ok{c}"),
                   f"cwok{c} ok{c} 0 {WIRE_F:g}"]
         lines += open_switches(f"x2{c}", c) + open_switches(f"xk{c}")
         loops += [f"xota2{c}", f"xotak{c}"]
