@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import wholechip as wc
 from model import assemble, blocks, comparator_block, cosim, flip_block, residual, settling_block, spectrum
-from model.channel import CHANNELS, FRAME_S, Blume, Params, density_parts, noise_density, settled_offsets
+from model.channel import (CHANNELS, FRAME_S, NOISE_TERMS, Blume, Params, density_parts, noise_density,
+                           settled_offsets)
 
 FS = 1 / FRAME_S
 CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}
@@ -30,16 +31,6 @@ AMPLITUDE_V = 1.0
 # THD is judged at 2 Vpp at the output, peak to peak
 OUTPUT_VPP = 2.0
 LEVEL_TOLERANCE = 0.01
-NOISE_LABELS = {
-    "ktc1": ("INT1", "kT/C of C3 and the DAC, sampled and transferred"),
-    "ota1": ("INT1", "OTA1 and its switches across CI, integrating"),
-    "clamp1": ("INT1", "OTA1's clamp sample on X1's parasitics"),
-    "ktc2": ("INT2", "kT/C of C1, C2 and C4"),
-    "ota2": ("INT2", "OTA2 and its switches across CI, integrating"),
-    "clamp2": ("INT2", "OTA2's clamp sample on X2's island"),
-    "x1": ("INT2", "X1's noise that C2 samples with V1"),
-    "x1_ci1": ("both", "X1's noise against what CI1 keeps, correlated"),
-}
 
 
 def subfolder(folder, name):
@@ -92,7 +83,7 @@ def print_noise(params, c, frequency):
     print(f"model: noise of channel {c.upper()} at {frequency:g} Hz, each term a frame on CI and its share of the "
           f"squared density", flush=True)
     terms = params.noise_terms[c]
-    for name, (integrator, label) in NOISE_LABELS.items():
+    for name, (integrator, label) in NOISE_TERMS.items():
         if name == "x1_ci1":
             variance = params.noise12[c]
         else:

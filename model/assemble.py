@@ -9,13 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import coupling
-from model.channel import BOLTZMANN, CHANNELS
+from model.channel import BOLTZMANN, CHANNELS, NOISE_TERMS
 
 # Binary units and the half unit of each trim DAC
 DAC_UNITS = 15.5
-# Noise terms a frame that each integrator's CI carries
-INT1_TERMS = ("ktc1", "ota1", "clamp1")
-INT2_TERMS = ("ktc2", "ota2", "clamp2", "x1")
 
 
 class AssembleError(ValueError):
@@ -140,7 +137,7 @@ def parameters(temperature_c, cells, settling, coupling_farads, fringe, charges=
                 "clamp2": (island2 / ci2) ** 2 * found["clamp2_v2"],
                 "x1": k2 ** 2 * found["x1_v2"],
             })
-            noise2[c] = sum(parts[k] for k in INT2_TERMS)
+            noise2[c] = sum(parts[k] for k, (integrator, _) in NOISE_TERMS.items() if integrator == "INT2")
             noise12[c] = k2 * found["x1_ci1_v2"]
             if not np.isfinite([noise2[c], noise12[c]]).all():
                 raise AssembleError(f"channel {c}: INT2 noise not finite")

@@ -20,6 +20,18 @@ BESIDE = {"a": "bd", "b": "ac", "c": "bd", "d": "ac"}
 FRAME_S = 8e-6
 STEP_V = 1e-3
 BOLTZMANN = 1.380649e-23
+# Noise terms a frame: the integrator whose CI carries each, and what it is. The covariance
+# belongs to both, through 2 Re(gain1 gain2*).
+NOISE_TERMS = {
+    "ktc1": ("INT1", "kT/C of C3 and the DAC, sampled and transferred"),
+    "ota1": ("INT1", "OTA1 and its switches across CI, integrating"),
+    "clamp1": ("INT1", "OTA1's clamp sample on X1's island"),
+    "ktc2": ("INT2", "kT/C of C1, C2 and C4"),
+    "ota2": ("INT2", "OTA2 and its switches across CI, integrating"),
+    "clamp2": ("INT2", "OTA2's clamp sample on X2's island"),
+    "x1": ("INT2", "X1's noise that C2 samples with V1"),
+    "x1_ci1": ("both", "covariance of X1's noise and what CI1 keeps"),
+}
 
 
 @dataclass
@@ -181,10 +193,10 @@ def density_parts(params, c, frequency):
     """
     ch = params.channels[c]
     gain1, gain2 = transfer(ch, frequency)
-    weight = {"1": abs(gain1) ** 2, "2": abs(gain2) ** 2}
+    weight = {"INT1": abs(gain1) ** 2, "INT2": abs(gain2) ** 2}
     parts = {}
     for name, variance in params.noise_terms.get(c, {}).items():
-        parts[name] = 2 * FRAME_S * variance * weight["1" if name in ("ktc1", "ota1", "clamp1") else "2"]
+        parts[name] = 2 * FRAME_S * variance * weight[NOISE_TERMS[name][0]]
     parts["x1_ci1"] = 2 * FRAME_S * 2 * (gain1 * np.conj(gain2)).real * params.noise12.get(c, 0.0)
     return parts
 

@@ -25,17 +25,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from model import cosim, spectrum
-from model.channel import CHANNELS, FRAME_S, Blume, Params, density_parts, noise_density
+from model.channel import CHANNELS, FRAME_S, NOISE_TERMS, Blume, Params, density_parts, noise_density
 
 FS = 1 / FRAME_S
-NOISE_TERMS = {"ktc1": ("INT1", "kT/C of C3D and D's DAC, sampled and transferred"),
-               "ota1": ("INT1", "OTA1 and its switches across CI, integrating"),
-               "clamp1": ("INT1", "OTA1's clamp sample on X1's island"),
-               "ktc2": ("INT2", "kT/C of C1, C2D and C4"),
-               "ota2": ("INT2", "OTA2 and its switches across CI, integrating"),
-               "clamp2": ("INT2", "OTA2's clamp sample on X2's island"),
-               "x1": ("INT2", "X1's noise that C2D samples with V1"),
-               "x1_ci1": ("both", "covariance of X1's noise and what CI1 keeps")}
 FLOW_CORNERS = {"flow_slack_slow": "Liberty slow (1.08 V, 125 C)", "flow_slack_fast": "Liberty fast (1.32 V, -40 C)",
                 "flow_violations": "Liberty slow and fast"}
 CENTRES = {"a": 1000.0, "b": 1500.0, "c": 3500.0, "d": 6000.0}

@@ -220,13 +220,13 @@ The terms there, each a variance a frame on CI:
 
 | Term | Integrator | uV^2 a frame |
 |---|---|---|
-| kT/C of C3D and D's DAC, sampled and transferred | INT1 | 496 |
+| kT/C of C3 and the DAC, sampled and transferred | INT1 | 496 |
 | OTA1 and its switches across CI, integrating | INT1 | 434 |
 | OTA1's clamp sample on X1's island | INT1 | 50 |
-| kT/C of C1, C2D and C4 | INT2 | 550 |
+| kT/C of C1, C2 and C4 | INT2 | 550 |
 | OTA2 and its switches across CI, integrating | INT2 | 475 |
 | OTA2's clamp sample on X2's island | INT2 | 812 |
-| X1's noise that C2D samples with V1 | INT2 | 410 |
+| X1's noise that C2 samples with V1 | INT2 | 410 |
 | covariance of X1's noise and what CI1 keeps | both | 121 |
 
 ## Offset against the supply
