@@ -96,23 +96,26 @@ def test_memory_carries_channel_a_into_b():
     assert np.ptp(quiet[-250:]) < 1e-12 < np.ptp(leaky[-250:])
 
 
+def block_figures():
+    """Block simulation figures of a 4 pF design with channel D's C2 and C3 the largest."""
+    return {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
+            "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
+            "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
+            "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
+            "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
+            "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+
+
 def test_parameters_refuse_a_missing_capacitor():
-    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
-             "c4": 0.31e-12, "c2": dict.fromkeys(CHANNELS, 0.0), "c3": dict.fromkeys(CHANNELS, 0.5e-12),
-             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
-             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
-             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    cells = block_figures()
+    cells["c2"] = dict.fromkeys(CHANNELS, 0.0)
+    cells["c3"] = dict.fromkeys(CHANNELS, 0.5e-12)
     with pytest.raises(AssembleError):
         parameters(27, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
 
 
 def test_flip_adds_channel_a_excess_to_every_channel():
-    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
-             "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
-             "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
-             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
-             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
-             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    cells = block_figures()
     fringe = dict.fromkeys(CHANNELS, 0.0)
     settling = {"settle": 0.0, "memory": 0.0}
     plain = parameters(27, cells, settling, 0.0, fringe)["channels"]
@@ -140,12 +143,7 @@ def test_search_against_the_model_leaves_half_a_step(tmp_path, residual):
 
 
 def test_noise_terms_add_on_their_integrators():
-    cells = {"ci1": dict.fromkeys(CHANNELS, 4e-12), "ci2": dict.fromkeys(CHANNELS, 4e-12), "c1": 0.31e-12,
-             "c4": 0.31e-12, "c2": dict(zip(CHANNELS, [0.3e-12, 0.4e-12, 0.8e-12, 1.1e-12])),
-             "c3": dict(zip(CHANNELS, [0.12e-12, 0.23e-12, 0.6e-12, 1.06e-12])),
-             "cu": dict.fromkeys(CHANNELS, 10e-15), "ota_error_poly": [0.0], "clamp1_v2": 1e-9,
-             "island_f": 0.15e-12, "noise_terms": {c: NOISE_FOUND for c in CHANNELS},
-             "dac": {c: {"pos": [1.0] * 5, "neg": [-1.0] * 5} for c in CHANNELS}}
+    cells = block_figures()
     params = parameters(85, cells, {"settle": 0.0, "memory": 0.0}, 0.0, dict.fromkeys(CHANNELS, 0.0))
     d = params["noise_terms"]["d"]
     k2 = 1.1e-12 / 4e-12
